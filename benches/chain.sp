@@ -1,0 +1,18 @@
+* tidmix chain: small-signal conversion gain at 60 and 80 MHz and supply power, LO running
+.include circuits/tidmix_top.spice
+.include benches/fixture.inc
+.include benches/lo_running.inc
+
+* two tones at 2.46 and 2.48 GHz, -50 dBm available each (2 mV EMF peak)
+Vrf1 rf_source rf_mid 0 sin(0 2m 2.46g)
+Vrf2 rf_mid 0 0 sin(0 2m 2.48g)
+
+.save v(if_p) v(if_n) v(rf_in) i(vdd)
+.tran 1p 150n 98n 2p
+.meas tran supply_a avg i(vdd) from=100n to=150n
+.meas tran power_mw param='-supply_a*vdd*1e3'
+.control
+run
+wrdata chain.data v(if_p)-v(if_n) v(rf_in)
+.endc
+.end

@@ -1,0 +1,19 @@
+* tidmix droop: conversion gain at 1, 20, 40, 60 and 80 MHz IF from one transient of the whole chain
+.include circuits/tidmix_top.spice
+.include benches/fixture.inc
+.include benches/lo_running.inc
+
+* five tones above the LO, -50 dBm available each, all coherent in a 1 us window
+Vrf1 rf_source rf_2 0 sin(0 2m 2.401g)
+Vrf2 rf_2 rf_3 0 sin(0 2m 2.420g)
+Vrf3 rf_3 rf_4 0 sin(0 2m 2.440g)
+Vrf4 rf_4 rf_5 0 sin(0 2m 2.460g)
+Vrf5 rf_5 0 0 sin(0 2m 2.480g)
+
+.save v(if_p) v(if_n) v(rf_in)
+.tran 1p 1.1u 98n 2p
+.control
+run
+wrdata droop.data v(if_p)-v(if_n) v(rf_in)
+.endc
+.end

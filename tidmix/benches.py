@@ -1,0 +1,115 @@
+"""Command benches of the whole chain: IIP2 at the worst seed, the trim search, the offset table.
+
+    python3 -m tidmix.benches iip2 | iip2_trim | offsets | same_offsets
+
+Inside a sign-off run the header, netlist, corner and folder come from signoff's environment;
+run by hand (make), the header is written for SIGNOFF_CORNER (default tt) and the folder is
+build/runs/NAME.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import chain, corr
+from . import header as headers
+from . import ngspice, spectrum
+
+VDD = {"tt": 1.8, "ss_cold": 1.71, "ff_hot": 1.89}
+
+
+def setting():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", VDD.get(corner, 0)))
+    if vdd <= 0:
+        raise headers.HeaderError(f"unknown corner {corner!r} and no SIGNOFF_VDD")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "runs" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    return headers.current(), chain.netlist(), folder, vdd
+
+
+def pick_seed(text, cells, folder, vdd):
+    table = chain.offset_table(text, cells, folder / "offsets", vdd)
+    for row in table:
+        print(f"offsets seed {row.seed:2d}: lo {row.lo_skew_ps:+.4f} ps, switch {row.switch_skew_ps:+.4f} ps, total {row.total_ps:+.4f} ps")
+    worst = chain.worst_seed(table)
+    print(f"seed = {worst.seed}")
+    print(f"lo_skew_ps = {worst.lo_skew_ps:.5f}")
+    print(f"switch_skew_ps = {worst.switch_skew_ps:.5f}")
+    return worst.seed
+
+
+def report(result, prefix=""):
+    print(f"{prefix}iip2_dbm = {result.iip2_dbm:.3f}")
+    print(f"{prefix}gain_db = {result.gain_db:.3f}")
+    print(f"{prefix}switch_margin_v = {result.switch_margin_v:.4f}")
+    print(f"{prefix}gm_margin_v = {result.gm_margin_v:.4f}")
+    print(f"{prefix}supply_ma = {result.supply_ma:.4f}")
+
+
+def iip2():
+    text, cells, folder, vdd = setting()
+    seed = pick_seed(text, cells, folder, vdd)
+    report(chain.two_tone(text, cells, folder, seed, 0))
+
+
+def iip2_trim():
+    text, cells, folder, vdd = setting()
+    seed = pick_seed(text, cells, folder, vdd)
+    untrimmed = chain.two_tone(text, cells, folder, seed, 0, name="code0")
+    print(f"untrimmed_iip2_dbm = {untrimmed.iip2_dbm:.3f}")
+    weights = corr.weights(text, cells, folder, untrimmed.gate, vdd, untrimmed.levels)
+    for bit in corr.BITS:
+        for sign in (1, -1):
+            value = weights[sign * bit]
+            print(f"weight {sign * bit:+3d}: {abs(value) * 1e6:.4f} uV at {np.degrees(np.angle(value)):+.2f} deg")
+    plus, minus = corr.additivity_pct(weights)
+    print(f"additivity_pct = {max(plus, minus):.3f}")
+    code, predicted = corr.best_code(untrimmed.im2, weights)
+    trimmed = chain.two_tone(text, cells, folder, seed, code, name="trimmed")
+    error = abs(trimmed.im2 - predicted) / abs(untrimmed.im2)
+    print(f"code = {code}")
+    print(f"predicted_residual_pct = {100 * abs(predicted) / abs(untrimmed.im2):.3f}")
+    print(f"fit_error_pct = {100 * error:.3f}")
+    report(trimmed)
+
+
+def offsets():
+    text, cells, folder, vdd = setting()
+    pick_seed(text, cells, folder, vdd)
+
+
+def same_offsets(seed=7):
+    """The mismatch draw at one seed is the same whether the deck's sources are set for DC or two-tone."""
+    text, cells, folder, vdd = setting()
+    probes = [chain.SWITCH_P, chain.SWITCH_N, chain.GM, "@m.xtop.xlobuf.xp1n.msky130_fd_pr__nfet_01v8",
+              "@m.xtop.xlobuf.xn1n.msky130_fd_pr__nfet_01v8"]
+    analysis = ".control\nop\n" + "\n".join(f"print {probe}[delvto]" for probe in probes) + "\n.endc"
+    seeded = headers.seeded(text, seed)
+    found = []
+    for name, sources in (("dc", chain.dc_sources()), ("two_tone", chain.two_tone_sources(-25.0, 0))):
+        deck = chain.chain_deck(seeded, cells, sources, analysis, f"draws with {name} sources, seed {seed}")
+        log = ngspice.run(deck, folder / "same_offsets", name)
+        found.append([ngspice.values(log)[f"{probe}[delvto]".lower()] for probe in probes])
+    for probe, dc, two in zip(probes, *found):
+        print(f"{probe}: delvto {dc * 1e3:+.4f} mV (DC sources), {two * 1e3:+.4f} mV (two-tone sources)")
+    same = np.allclose(found[0], found[1], rtol=0, atol=1e-9)
+    print(f"same_draws = {int(same)}")
+    if not same:
+        sys.exit("error: the two decks drew different samples at the same seed")
+
+
+def main(argv):
+    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "offsets": offsets, "same_offsets": same_offsets}
+    if len(argv) != 2 or argv[1] not in commands:
+        sys.exit(f"usage: python3 -m tidmix.benches {'|'.join(commands)}")
+    try:
+        commands[argv[1]]()
+    except (ngspice.SimulationError, spectrum.RecordError, headers.HeaderError, KeyError, ValueError) as error:
+        sys.exit(f"error: {type(error).__name__}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
