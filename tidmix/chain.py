@@ -109,13 +109,30 @@ def two_tone_sources(tone_dbm, code, tones=TONES):
     ])
 
 
+# Each DC point costs a full operating point here, because the kit's compatibility mode makes
+# ngspice fall back to gmin stepping at every point of a sweep with the bias start-up in circuit.
+# So a coarse sweep finds both trip points and two fine sweeps of 13 points resolve them to 2 mV.
+# Control-block measures cannot see .param values, so the levels are typed in per corner.
 OFFSET_ANALYSIS = """.control
-dc Vlop 0.3 1.5 1m
-meas dc trip_p find v(lo_p_source) when v(xtop.gp)=0.5*vdd cross=1
-meas dc trip_n find v(lo_p_source) when v(xtop.gn)=0.5*vdd cross=1
-let last = length(v(xtop.out_p)) - 1
-let out_p_high = v(xtop.out_p)[last]
-let out_n_high = v(xtop.out_n)[last]
+dc Vlop 0.5 1.3 20m
+meas dc coarse_p find v(lo_p_source) when v(xtop.gp)={half:.6f} cross=1
+meas dc coarse_n find v(lo_p_source) when v(xtop.gn)={half:.6f} cross=1
+let from_p = coarse_p - 12m
+let to_p = coarse_p + 12m
+let from_n = coarse_n - 12m
+let to_n = coarse_n + 12m
+set from_p = "$&from_p"
+set to_p = "$&to_p"
+set from_n = "$&from_n"
+set to_n = "$&to_n"
+dc Vlop $from_p $to_p 2m
+meas dc trip_p find v(lo_p_source) when v(xtop.gp)={half:.6f} cross=1
+dc Vlop $from_n $to_n 2m
+meas dc trip_n find v(lo_p_source) when v(xtop.gn)={half:.6f} cross=1
+alter Vlop dc = {vdd:.6f}
+op
+let out_p_high = v(xtop.out_p)
+let out_n_high = v(xtop.out_n)
 print out_p_high out_n_high
 .endc"""
 
@@ -138,7 +155,8 @@ def offsets(header_text, cells, folder, seed, vdd):
     slew rate (vdd in 30 ps). The switch pair's is its current split with both gates high, where a
     split s moves the commutation as a skew of s times a quarter of the LO period would.
     """
-    deck = chain_deck(headers.seeded(header_text, seed), cells, dc_sources(), OFFSET_ANALYSIS, f"offsets seed {seed}")
+    analysis = OFFSET_ANALYSIS.format(half=vdd / 2, vdd=vdd)
+    deck = chain_deck(headers.seeded(header_text, seed), cells, dc_sources(), analysis, f"offsets seed {seed}")
     found = ngspice.values(ngspice.run(deck, folder, f"offsets_{seed}"))
     slew = vdd / EDGE
     lo_skew = (found["trip_n"] - found["trip_p"]) / slew
