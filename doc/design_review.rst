@@ -80,14 +80,17 @@ Where nothing covers a finding yet, the table says so.
      - A failed operating point or time-step failure could give a figure from a wrong run; an unsettled
        gate bias leaks into the 20 MHz bin.
      - moderate
-     - Every Python bench checks ngspice's exit status and log; 100 ns of settling.
+     - Every Python bench checks ngspice's exit status and log, and every plain deck's post step checks
+       its log; 100 ns of settling.
      - tests/test_header.py (a log with a transient-op fallback, a time-step failure, a failed measure
-       and a non-zero exit each void the run); tests/test_spectrum.py (truncated and garbled records fail).
+       and a non-zero exit each void the run); tests/test_post.py (a plain deck's log with the fallback
+       fails its post step); tests/test_spectrum.py (truncated and garbled records fail).
    * - R13
      - Planned runs, faults and stretch runs exceed 30 minutes of CI.
      - moderate
      - Short settling, faults aimed at short benches, CPU table with measured times.
-     - The measured time of each bench is in README.rst.
+     - The measured time of each bench at tt is in README.md. iip2, iip2_trim and droop run over
+       the plan's table, and the README says so.
    * - C1
      - Gain and S11 are only run on schematics inside tidmix_top, so wiring and MIM plate capacitance of
        the drawn core could move S11 from -10 to -7 dB with every row green.

@@ -1,6 +1,9 @@
-"""Figures from the records that the plain chain and droop decks write with wrdata.
+"""Checks of a plain deck's log, and figures from the records that the chain and droop decks write.
 
-Run after a deck, in its folder: python3 -m tidmix.post chain|droop [folder]
+Run after a deck, in its folder: python3 -m tidmix.post chain|droop|log [folder]
+Every command first reads the deck's run.log and exits non-zero on an error, a time-step failure,
+a failed measure or an operating point that converged only through the transient fallback
+(design review R12); 'log' does only that, for decks that print their figures themselves.
 """
 
 import os
@@ -9,16 +12,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spectrum
+from . import ngspice, spectrum
 
 LO = 2.40e9
 SETTLE = 100e-9
 
+# The droop deck runs 1.1 us at a 10 ps step cap; its error is common to every tone and cancels
+# in the droop (about 0.01 dB against a 2 ps cap over 60 to 80 MHz at tt).
+DROOP_STEP = 10e-12
 
-def pin_gain(time, output, pin, intermediate, window):
+
+def pin_gain(time, output, pin, intermediate, window, max_step=2e-12):
     """Conversion gain in dB from the RF pin phasor at LO + f to the differential output at f."""
-    out = spectrum.phasors(time, output, SETTLE, window, intermediate)
-    rf = spectrum.phasors(time, pin, SETTLE, window, [LO + f for f in intermediate])
+    out = spectrum.phasors(time, output, SETTLE, window, intermediate, max_step)
+    rf = spectrum.phasors(time, pin, SETTLE, window, [LO + f for f in intermediate], max_step)
     return [spectrum.db(a / b) for a, b in zip(out, rf)]
 
 
@@ -33,19 +40,33 @@ def chain(folder):
 def droop(folder):
     intermediate = [1e6, 20e6, 40e6, 60e6, 80e6]
     time, (output, pin) = spectrum.read_wrdata(folder / "droop.data", 2)
-    gains = pin_gain(time, output, pin, intermediate, 1e-6)
+    gains = pin_gain(time, output, pin, intermediate, 1e-6, DROOP_STEP)
     for frequency, gain in zip(intermediate, gains):
         print(f"gain_{frequency / 1e6:.0f}mhz_db = {gain:.4f}")
     print(f"droop_db = {max(abs(gain - gains[0]) for gain in gains[1:]):.4f}")
 
 
+def log(folder):
+    """Refuse the run whose log reports an error, a collapsed time step or a failed operating point."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"no ngspice log at {path}")
+    found = ngspice.problems(path.read_text(errors="replace"))
+    if found:
+        raise ngspice.SimulationError(f"{path}: " + "; ".join(found[:3]))
+    print("log_problems = 0")
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("chain", "droop"):
-        sys.exit("usage: python3 -m tidmix.post chain|droop [folder]")
+    commands = {"chain": chain, "droop": droop, "log": None}
+    if len(argv) not in (2, 3) or argv[1] not in commands:
+        sys.exit("usage: python3 -m tidmix.post chain|droop|log [folder]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        {"chain": chain, "droop": droop}[argv[1]](folder)
-    except spectrum.RecordError as error:
+        log(folder)
+        if commands[argv[1]]:
+            commands[argv[1]](folder)
+    except (spectrum.RecordError, ngspice.SimulationError) as error:
         sys.exit(f"error: {error}")
 
 
