@@ -39,7 +39,7 @@ xcb1 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcb2 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcb3 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* C_ex, 0.47 pF, centres the match at 2.44 GHz
+* C_ex, 0.47 pF, most of the input capacitance, sets the real part with Ls
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
 
 * R_B, about 5 kohm

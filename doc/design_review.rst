@@ -102,6 +102,8 @@ Where nothing covers a finding yet, the table says so.
      - The start-up row compares the current 2 us after the ramp with its own final value, so a bias that
        never starts reads 0 % error.
      - serious
-     - The bench also holds the final current to the expected range of M_gm current, and reports 100 %
-       error when it lies outside.
-     - benches/startup.sp (gm_current_ok, settle_error_pct).
+     - The final value is the conducting operating point at the same corner, held to 2.0 to 3.8 mA of
+       M_gm current. Outside that range the bench reports 100 %.
+     - benches/startup.sp (gm_current_ok, settle_error_pct). The fault startup_gate_tied in
+       signoff/tidmix.toml ties the start-up gate to vss. In a run of that copy at tt M_gm carried
+       33 pA at 12 us and the bench printed 100 %, and the bias started by itself only after 13 us.

@@ -60,3 +60,19 @@ def test_prediction_adds_bit_weights_and_additivity_is_measured():
     measured[31], measured[-31] = 31e-6j, -31e-6j * 1.1
     plus, minus = corr.additivity_pct(measured)
     assert plus == pytest.approx(0, abs=1e-9) and minus == pytest.approx(100 * 3.1 / 34.1)
+
+
+def test_buffer_skew_is_trip_difference_over_the_lo_edge_rate():
+    # 5 mV higher trip on the p chain at 1.8 V in 30 ps: switch p loses 83.3 fs per edge
+    assert chain.lo_skew(0.905, 0.900, 1.8) == pytest.approx(-83.33e-15, rel=1e-3)
+    assert chain.lo_skew(0.900, 0.905, 1.8) == pytest.approx(83.33e-15, rel=1e-3)
+
+
+def test_switch_skew_is_the_equivalent_gate_offset_over_the_lo_edge_rate():
+    # a 1 % split at gm/Id = 10 /V is a 2 mV gate offset, 33.3 fs at 60 mV/ps
+    assert chain.switch_skew(0.01, 10.0, 1.8) == pytest.approx(33.33e-15, rel=1e-3)
+    assert chain.switch_skew(-0.01, 10.0, 1.8) == pytest.approx(-33.33e-15, rel=1e-3)
+
+
+def test_stronger_switch_and_earlier_buffer_push_the_same_way():
+    assert chain.switch_skew(0.01, 10.0, 1.8) > 0 and chain.lo_skew(0.895, 0.900, 1.8) > 0

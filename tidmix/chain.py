@@ -111,12 +111,14 @@ def two_tone_sources(tone_dbm, code, tones=TONES):
 
 # Each DC point costs a full operating point here, because the kit's compatibility mode makes
 # ngspice fall back to gmin stepping at every point of a sweep with the bias start-up in circuit.
-# So a coarse sweep finds both trip points and two fine sweeps of 13 points resolve them to 2 mV.
+# So a coarse sweep finds both trip points and two fine sweeps of 13 points resolve them. The trip
+# is read at the second stage's output: the whole chain switches within one 2 mV step, while two
+# stages leave a slope that interpolates well, and later stages' offsets divide by their gain.
 # Control-block measures cannot see .param values, so the levels are typed in per corner.
 OFFSET_ANALYSIS = """.control
 dc Vlop 0.5 1.3 20m
-meas dc coarse_p find v(lo_p_source) when v(xtop.gp)={half:.6f} cross=1
-meas dc coarse_n find v(lo_p_source) when v(xtop.gn)={half:.6f} cross=1
+meas dc coarse_p find v(lo_p_source) when v(xtop.xlobuf.p2)={half:.6f} cross=1
+meas dc coarse_n find v(lo_p_source) when v(xtop.xlobuf.n2)={half:.6f} cross=1
 let from_p = coarse_p - 12m
 let to_p = coarse_p + 12m
 let from_n = coarse_n - 12m
@@ -126,14 +128,16 @@ set to_p = "$&to_p"
 set from_n = "$&from_n"
 set to_n = "$&to_n"
 dc Vlop $from_p $to_p 2m
-meas dc trip_p find v(lo_p_source) when v(xtop.gp)={half:.6f} cross=1
+meas dc trip_p find v(lo_p_source) when v(xtop.xlobuf.p2)={half:.6f} cross=1
 dc Vlop $from_n $to_n 2m
-meas dc trip_n find v(lo_p_source) when v(xtop.gn)={half:.6f} cross=1
+meas dc trip_n find v(lo_p_source) when v(xtop.xlobuf.n2)={half:.6f} cross=1
 alter Vlop dc = {vdd:.6f}
 op
 let out_p_high = v(xtop.out_p)
 let out_n_high = v(xtop.out_n)
-print out_p_high out_n_high
+let switch_gm = {switch_p}[gm]
+let switch_id = {switch_p}[id]
+print out_p_high out_n_high switch_gm switch_id
 .endc"""
 
 
@@ -148,21 +152,33 @@ class Offsets:
         return self.lo_skew_ps + self.switch_skew_ps
 
 
-def offsets(header_text, cells, folder, seed, vdd):
-    """Switch-pair and LO-buffer offsets at one seed, as equivalent skew of the LO crossing.
+def lo_skew(trip_p, trip_n, vdd):
+    """Gain in switch p's on-time per LO edge from the two buffer chains' input trip points.
 
-    The LO buffers' offset is the difference of their input trip points, divided by the bench LO's
-    slew rate (vdd in 30 ps). The switch pair's is its current split with both gates high, where a
-    split s moves the commutation as a skew of s times a quarter of the LO period would.
+    A chain whose trip point sits higher switches later on the rising edge of its input and
+    earlier on the falling one, so its switch is on for less time.
     """
-    analysis = OFFSET_ANALYSIS.format(half=vdd / 2, vdd=vdd)
+    return (trip_n - trip_p) / (vdd / EDGE)
+
+
+def switch_skew(split, gm_over_id, vdd):
+    """The same for the switch pair, from its current split with both gates high.
+
+    The split s = (Ip - In) / (Ip + In) is a threshold offset of 2 s / (gm / Id) at the gates,
+    and the gates move at the bench LO's edge rate.
+    """
+    return 2 * split / gm_over_id / (vdd / EDGE)
+
+
+def offsets(header_text, cells, folder, seed, vdd):
+    """Switch-pair and LO-buffer offsets at one seed, as equivalent skew of the LO crossing."""
+    analysis = OFFSET_ANALYSIS.format(half=vdd / 2, vdd=vdd, switch_p=SWITCH_P)
     deck = chain_deck(headers.seeded(header_text, seed), cells, dc_sources(), analysis, f"offsets seed {seed}")
     found = ngspice.values(ngspice.run(deck, folder, f"offsets_{seed}"))
-    slew = vdd / EDGE
-    lo_skew = (found["trip_n"] - found["trip_p"]) / slew
     drop_p, drop_n = vdd - found["out_p_high"], vdd - found["out_n_high"]
     split = (drop_p - drop_n) / (drop_p + drop_n)
-    return Offsets(seed, lo_skew * 1e12, split * (1 / LO) / 4 * 1e12)
+    return Offsets(seed, lo_skew(found["trip_p"], found["trip_n"], vdd) * 1e12,
+                   switch_skew(split, found["switch_gm"] / found["switch_id"], vdd) * 1e12)
 
 
 def offset_table(header_text, cells, folder, vdd, seeds=SEEDS):

@@ -1,0 +1,1 @@
+"""Bench, measurement and deck-writing code of the tidmix mixer."""
