@@ -5,7 +5,7 @@
 xbias vdd vss vb_gm vb_sq vb_bleed tidmix_bias
 
 * transconductor and its coils
-xlg rf_in rfg tidmix_coil l=7n $ about 7 nH with C_B in series
+xlg rf_in rfg tidmix_coil l=6.3n $ puts the pin-to-current peak at 2.44 GHz, flat over 2.40 to 2.48
 xgm rfg gate src tail vb_gm vss tidmix_gm
 xls src vss tidmix_coil l=1.2n $ gm Ls / Cgs sets the 50 ohm real part
 
