@@ -5,3 +5,5 @@ An open-loop version fed a copy of the beta multiplier current into a diode-conn
 The cause is that the feed must exceed the resistor current at ss_cold, where the beta multiplier current is about 40 % lower than at tt, so at tt and ff_hot most of the mirrored current is subtracted and wasted.
 
 The fix was the closed threshold loop, in which the resistor current is sourced directly and mirrored to the replica, and the bias draws 290 uA at tt.
+
+The figures in this note come from schematic simulations made while the block was first designed. No make target reruns them.

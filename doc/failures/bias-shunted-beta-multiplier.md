@@ -5,3 +5,5 @@ We first tried to get a threshold-referenced current from the beta multiplier it
 The cause is that the shunt takes most of the branch current, so the wide devices would have to carry far more current than the diode at a lower gate-source voltage, and the loop has no operating point of its own. The start-up sense device (1/0.5) at nbias = 0.63 V could not pull its node low either.
 
 The fix was to leave the beta multiplier as a plain constant-gm core and build the threshold-referenced current in a separate loop fed from it. The start-up bench prints the start-up branch current, so this case now reads as a failure.
+
+The figures in this note come from schematic simulations made while the block was first designed. No make target reruns them.

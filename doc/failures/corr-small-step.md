@@ -5,3 +5,5 @@ With a 2.2 um square MIM coupling capacitor per unit (about 11 fF) and a 60 kohm
 The resistor was also too low. It put a shunt of about 4 kohm (0.24 mS) on `gate` at 2.4 GHz, which loads the input match.
 
 The fix raised the coupling capacitor to 2.8 um square (about 17 fF per unit) and the unit bias resistance to about 120 kohm. The step is now 0.040 % and the shunt about 6 kohm, while the capacitance on `gate` stays under 0.2 pF (169 fF).
+
+The figures in this note come from schematic simulations made while the block was first designed. No make target reruns them.
