@@ -72,7 +72,9 @@ Iinjp 0 out_p dc 0 ac {p}
 Iinjn 0 out_n dc 0 ac {n}
 .control
 ac lin 1 {beat} {beat}
-print real(v(if_p)-v(if_n)) imag(v(if_p)-v(if_n))
+let z_real = real(v(if_p)-v(if_n))
+let z_imag = imag(v(if_p)-v(if_n))
+print z_real z_imag
 .endc
 .end
 """
@@ -84,7 +86,7 @@ def transimpedance(header_text, cells, folder):
     for name, (p, n) in (("p", (1, 0)), ("n", (0, 1))):
         deck = LOAD_DECK.format(header=header_text, cells=cells, p=p, n=n, beat=BEAT)
         found = ngspice.values(ngspice.run(deck, folder, f"load_{name}"))
-        result.append(complex(found["real(v(if_p)-v(if_n))"], found["imag(v(if_p)-v(if_n))"]))
+        result.append(complex(found["z_real"], found["z_imag"]))
     return result
 
 
