@@ -39,7 +39,9 @@ Where nothing covers a finding yet, the table says so.
      - Two output poles and a 2.40 GHz input resonance give 0.8 to 1.1 dB of droop at ss_cold.
      - serious
      - One dominant pole at 700 MHz or above, R_f pole above 2 GHz, input resonance near 2.44 GHz.
-     - The droop row at every corner.
+     - The droop row at every corner. It misses at ss_cold (0.87 dB in the CI run), where the input
+       peak follows the MIM corner, and stands in signoff/pending. The load pole is near 470 MHz
+       (doc/failures).
    * - R5
      - A constant-gm copy leaves M_gm at 0.13 V overdrive at ss_cold and loses untrimmed IIP2.
      - serious
@@ -89,8 +91,8 @@ Where nothing covers a finding yet, the table says so.
      - Planned runs, faults and stretch runs exceed 30 minutes of CI.
      - moderate
      - Short settling, faults aimed at short benches, CPU table with measured times.
-     - The measured time of each bench at tt is in README.md. iip2, iip2_trim and droop run over
-       the plan's table, and the README says so.
+     - README.md lists the measured time of each bench at each corner from a CI run, which took
+       16 min 26 s in all. iip2, iip2_trim and droop run over the plan's table, and the README says so.
    * - C1
      - Gain and S11 are only run on schematics inside tidmix_top, so wiring and MIM plate capacitance of
        the drawn core could move S11 from -10 to -7 dB with every row green.
