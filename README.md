@@ -68,7 +68,7 @@ The project needs ngspice (45), the sky130A kit under $PDK_ROOT, Python 3 with n
 | `make offsets`, `make same-offsets` | the 30-seed offset table, and the same-sample check at seed 7 |
 | `make netlists` | rewrite the generated netlists from circuits/gen |
 
-Results land in build/, which is not committed.
+On a fresh machine, `python3 -m pip install numpy scipy pytest` (or `bash .ci/run`, which installs them and any missing Debian package) comes first. Results land in build/, which is not committed. At this stage `make check` ends in SIGNOFF OPEN, with the items of signoff/pending still open.
 
 ## Run times
 
