@@ -92,7 +92,7 @@ Where nothing covers a finding yet, the table says so.
      - moderate
      - Short settling, faults aimed at short benches, CPU table with measured times.
      - README.md lists the measured time of each bench at each corner from a CI run, which took
-       16 min 26 s in all. iip2, iip2_trim and droop run over the plan's table, and the README says so.
+       16 and 18 minutes in two runs. iip2, iip2_trim and droop run over the plan's table, and the README says so.
    * - C1
      - Gain and S11 are only run on schematics inside tidmix_top, so wiring and MIM plate capacitance of
        the drawn core could move S11 from -10 to -7 dB with every row green.

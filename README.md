@@ -72,7 +72,7 @@ On a fresh machine, `python3 -m pip install numpy scipy pytest` (or `bash .ci/ru
 
 ## Run times
 
-Measured in the same CI run on 8 cores, one thread per ngspice run, with up to eight runs sharing the cores. The whole of `.ci/run` took 16 min 26 s. The plan's CPU table allows 3 minutes for chain, 5 for iip2, 10 for iip2_trim and 1 to 3 for each of the small benches.
+Measured in the same CI run on 8 cores, one thread per ngspice run, with up to eight runs sharing the cores. The whole of `.ci/run` took 16 min 26 s in that run and 18 min 13 s in the next, with the same figures. The plan's CPU table allows 3 minutes for chain, 5 for iip2, 10 for iip2_trim and 1 to 3 for each of the small benches.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
