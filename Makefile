@@ -4,7 +4,7 @@ CONFIG := signoff/tidmix.toml
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: check test signoff main sim offsets same-offsets netlists clean
+.PHONY: check test signoff main sim offsets same-offsets split netlists clean
 
 check: test signoff
 
@@ -30,6 +30,10 @@ offsets:
 # the mismatch draw at one seed with the deck's sources set for DC and for the two-tone
 same-offsets:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.benches same_offsets
+
+# droop split into the input's RF tilt and the load's IF roll-off, from AC runs
+split:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.split
 
 netlists:
 	$(PYTHON) circuits/gen/tidmix_switch.py

@@ -20,8 +20,9 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Fit the chain's differential IM2 as a complex phasor at code 0 and each bit's weight from the
        array alone, and print the fit error beside the trimmed figure.
-     - The iip2_trim bench prints fit_error_pct and predicted_residual_pct. The row iip2_trimmed stays
-       pending until the model chooses the code.
+     - The iip2_trim bench prints fit_error_pct and predicted_residual_pct. In the CI run at tt they were
+       6.6 % and 29 %, and the trimmed row read +55.5 dBm. Its code comes from the transistor fit, so
+       iip2_trimmed_model_code stays in signoff/pending until the model chooses the code.
    * - R2
      - The kit draws mismatch per instance in netlist order, so seed K is a different sample in each deck.
      - serious
@@ -40,8 +41,9 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - One dominant pole at 700 MHz or above, R_f pole above 2 GHz, input resonance near 2.44 GHz.
      - The droop row at every corner. It misses at ss_cold (0.87 dB in the CI run), where the input
-       peak follows the MIM corner, and stands in signoff/pending. The load pole is near 470 MHz
-       (doc/failures).
+       peak follows the MIM corner, and stands in signoff/pending. ``make split`` (AC runs on the
+       schematic) gives the input tilt and the load's roll-off at each corner; the load pole is near
+       470 MHz at tt.
    * - R5
      - A constant-gm copy leaves M_gm at 0.13 V overdrive at ss_cold and loses untrimmed IIP2.
      - serious
@@ -52,12 +54,14 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - PMOS bleed of about 40 % of the M_gm current, skewed last LO stage for a crossing at 1.1 V or more,
        0.1 V margin budget.
-     - The iip2 bench prints switch_margin_v and gm_margin_v (least vds - vdsat over the window).
+     - The iip2 bench prints switch_margin_v and gm_margin_v (least vds - vdsat over the window). In the
+       CI run the least were 0.29 V (switch, ff_hot) and 0.27 V (M_gm, ss_cold).
    * - R7
      - Minimum-size first LO stages give 0.33 to 0.55 % duty error sigma.
      - serious
      - Stages 1 and 2 at least 2/4 um.
-     - ``make offsets`` prints the 30-seed table; the iip2_model_worst row is pending with the model.
+     - ``make offsets`` prints the 30-seed table, with the switch offset converted at the LO edge rate
+       (tests/test_selection.py). The iip2_model_worst row is pending with the model.
    * - R8
      - One 250 ohm res_high_po per side gives 0.5 % load imbalance sigma.
      - serious
@@ -67,7 +71,8 @@ Where nothing covers a finding yet, the table says so.
      - Grounding unused segments moves the gate load with the code; a source switch makes weights non-additive.
      - serious
      - Every segment conducts at every code and is steered at its drain.
-     - The iip2_trim bench prints each bit's weight and additivity_pct (code 31 against the sum of its bits).
+     - The iip2_trim bench prints each bit's weight and additivity_pct (code 31 against the sum of its
+       bits), 0.002 % in the CI run at tt.
    * - R10
      - The typical code leaves a 30 to 45 % residual at the slow and fast corners.
      - moderate
@@ -107,5 +112,7 @@ Where nothing covers a finding yet, the table says so.
      - The final value is the conducting operating point at the same corner, held to 2.0 to 3.8 mA of
        M_gm current. Outside that range the bench reports 100 %.
      - benches/startup.sp (gm_current_ok, settle_error_pct). The fault startup_gate_tied in
-       signoff/tidmix.toml ties the start-up gate to vss. In a run of that copy at tt M_gm carried
-       33 pA at 12 us and the bench printed 100 %, and the bias started by itself only after 13 us.
+       signoff/tidmix.toml ties the start-up gate to vss, and the CI run caught it. In
+       ``signoff sim signoff/tidmix.toml startup --corner tt`` on a copy with that patch (schematic),
+       M_gm carried 33 pA at 12 us and the bench printed 100 %. The bias started by itself only after
+       13 us.

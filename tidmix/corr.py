@@ -58,7 +58,7 @@ def array_deck(header_text, cells, gate, levels, vdd, codes):
     ])
 
 
-LOAD_DECK = """* tidmix load transimpedance at the beat
+LOAD_DECK = """* tidmix load alone, {title}
 {header}
 .include {cells}
 Vdd vdd 0 {{vdd}}
@@ -71,20 +71,23 @@ Cifn if_n vss 1p
 Iinjp 0 out_p dc 0 ac {p}
 Iinjn 0 out_n dc 0 ac {n}
 .control
-ac lin 1 {beat} {beat}
-let z_real = real(v(if_p)-v(if_n))
-let z_imag = imag(v(if_p)-v(if_n))
-print z_real z_imag
+{analysis}
 .endc
 .end
 """
+
+TRANSIMPEDANCE = """ac lin 1 {beat} {beat}
+let z_real = real(v(if_p)-v(if_n))
+let z_imag = imag(v(if_p)-v(if_n))
+print z_real z_imag"""
 
 
 def transimpedance(header_text, cells, folder):
     """Differential output per ampere injected into out_p and into out_n, at the beat."""
     result = []
     for name, (p, n) in (("p", (1, 0)), ("n", (0, 1))):
-        deck = LOAD_DECK.format(header=header_text, cells=cells, p=p, n=n, beat=BEAT)
+        deck = LOAD_DECK.format(title="transimpedance at the beat", header=header_text, cells=cells, p=p, n=n,
+                                analysis=TRANSIMPEDANCE.format(beat=BEAT))
         found = ngspice.values(ngspice.run(deck, folder, f"load_{name}"))
         result.append(complex(found["z_real"], found["z_imag"]))
     return result

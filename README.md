@@ -48,13 +48,13 @@ All figures are from the schematic (first-cut transistors with estimated wire lo
 | gain droop from 1 to 80 MHz IF | 0.5 dB at most | 0.27 dB | **0.87 dB, missed** | 0.19 dB | droop |
 | DSB noise figure (stretch) | 12 dB at most | 6.3 dB | 6.5 dB | 5.9 dB | noise |
 
-The droop misses at ss_cold and stands in signoff/pending. The input capacitance is mostly MIM, so the peak of the pin-referred transconductance moves from 2.44 GHz at tt to about 2.32 GHz at ss_cold and tilts the gain across the band (doc/failures has the note).
+The droop misses at ss_cold and stands in signoff/pending. The input capacitance is mostly MIM, so the peak of the pin-referred transconductance moves from 2.44 GHz at tt to 2.32 GHz at ss_cold and tilts the gain by 0.50 dB across the band. `make split CORNER=ss_cold` (AC runs on the schematic) shows this, and doc/failures has the note.
 
 The trimmed figure is met at tt, but its code comes from a fit on the transistors, not from the model that the specification names. The fit takes the chain's differential IM2 phasor at code 0 and each bit's weight from tidmix_corr alone. At the tt seed (14) the array's weights lie within 4 degrees of the real axis, the chain's IM2 has a quadrature part, and the best code leaves a predicted residual of 29 %. The trimmed run differs from that prediction by 6.6 % of the untrimmed IM2, and code 31 matches the sum of its bits to 0.002 %.
 
 The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz. It leaves out the load resistors, whose noise lies at IF. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window. They are 0.32 V and 0.40 V at tt, 0.34 V and 0.27 V at ss_cold, and 0.29 V and 0.51 V at ff_hot, against the plan's 0.1 V.
 
-The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck, so each IIP2 bench finds it afresh. `make offsets` prints the table; at tt it picks seed 14, with 0.33 ps of buffer skew and 0.006 ps of switch skew. `make same-offsets` shows that one seed draws the same sample whatever the deck's sources: at seed 7 the delvto of switch, transconductor and LO-buffer devices agree to the last printed digit between the DC and the two-tone deck.
+The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck, so each IIP2 bench finds it afresh. `make offsets` prints the table (schematic, by-hand tt header), and at tt it picks seed 14, with 0.33 ps of buffer skew and 0.006 ps of switch skew, as the CI run's iip2 bench does. `make same-offsets` (schematic, operating points at tt) shows that one seed draws the same sample whatever the deck's sources: at seed 7 the delvto of switch, transconductor and LO-buffer devices agree to the last printed digit between the DC and the two-tone deck.
 
 ## Running it
 
@@ -66,6 +66,7 @@ The project needs ngspice (45), the sky130A kit under $PDK_ROOT, Python 3 with n
 | `make check` | the tests, then `signoff run signoff/tidmix.toml` at every corner (what `.ci/run` calls) |
 | `make sim BENCH=s11 CORNER=ss_cold` | one bench at one corner |
 | `make offsets`, `make same-offsets` | the 30-seed offset table, and the same-sample check at seed 7 |
+| `make split CORNER=ss_cold` | the droop split into the input's RF tilt and the load's IF roll-off, from AC runs |
 | `make netlists` | rewrite the generated netlists from circuits/gen |
 
 On a fresh machine, `python3 -m pip install numpy scipy pytest` (or `bash .ci/run`, which installs them and any missing Debian package) comes first. Results land in build/, which is not committed. At this stage `make check` ends in SIGNOFF OPEN, with the items of signoff/pending still open.
