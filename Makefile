@@ -1,10 +1,15 @@
 # tidmix: netlists, benches, tables and tests
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/tidmix.toml
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: check test signoff main sim offsets same-offsets split netlists clean
+.PHONY: check test signoff main sim offsets same-offsets split netlists layout layout-png clean
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
 check: test signoff
 
@@ -38,6 +43,22 @@ split:
 netlists:
 	$(PYTHON) circuits/gen/tidmix_switch.py
 	$(PYTHON) circuits/gen/tidmix_corr.py
+
+# drawn blocks: each script runs in an empty folder, since Magic reads back a leftover generated cell
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl FORCE
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds"; tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# pictures of the drawn blocks for the datasheet
+layout-png: layout
+	for block in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py build/layout/$$block.gds doc/layout/$$block.png || exit 1; done
+
+FORCE:
 
 clean:
 	rm -rf build
