@@ -5,7 +5,7 @@ CONFIG := signoff/tidmix.toml
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: check test signoff main sim offsets same-offsets split netlists layout layout-png clean
+.PHONY: check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,6 +35,13 @@ offsets:
 # the mismatch draw at one seed with the deck's sources set for DC and for the two-tone
 same-offsets:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.benches same_offsets
+
+# the stability bench on a copy of the project whose bias has lost its Miller capacitor
+stability-no-miller:
+	rm -rf build/no_miller && mkdir -p build/no_miller
+	cp -r circuits tidmix benches build/no_miller/
+	cd build/no_miller && patch -s -p1 < $(CURDIR)/tests/cases/stability_no_miller.patch
+	cd build/no_miller && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.stability
 
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
 split:

@@ -45,6 +45,14 @@ def netlist():
     return path
 
 
+def run_folder(name):
+    """signoff's folder for this run, or build/runs/CORNER/NAME for a run by hand."""
+    given = os.environ.get("SIGNOFF_DIR")
+    folder = Path(given) if given else ROOT / "build" / "runs" / os.environ.get("SIGNOFF_CORNER", "tt") / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def available_amplitude(dbm):
     """Peak voltage across a matched 50 ohm load for an available power in dBm."""
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
