@@ -84,12 +84,11 @@ def offsets():
 def same_offsets(seed=7):
     """The mismatch draw at one seed is the same whether the deck's sources are set for DC or two-tone."""
     text, cells, folder, vdd = setting()
-    probes = [chain.SWITCH_P, chain.SWITCH_N, chain.GM, "@m.xtop.xlobuf.xp1n.msky130_fd_pr__nfet_01v8",
-              "@m.xtop.xlobuf.xn1n.msky130_fd_pr__nfet_01v8"]
+    probes = list(chain.probes(cells).values())
     analysis = ".control\nop\n" + "\n".join(f"print {probe}[delvto]" for probe in probes) + "\n.endc"
     seeded = headers.seeded(text, seed)
     found = []
-    for name, sources in (("dc", chain.dc_sources()), ("two_tone", chain.two_tone_sources(-25.0, 0))):
+    for name, sources in (("dc", chain.ramp_sources()), ("two_tone", chain.two_tone_sources(-25.0, 0))):
         deck = chain.chain_deck(seeded, cells, sources, analysis, f"draws with {name} sources, seed {seed}")
         log = ngspice.run(deck, folder / "same_offsets", name)
         found.append([ngspice.values(log)[f"{probe}[delvto]".lower()] for probe in probes])

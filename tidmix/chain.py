@@ -7,6 +7,7 @@ instance line, and differs only in its sources and analysis.
 
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,10 +28,16 @@ WINDOW = 50e-9
 STEP = 2e-12
 SEEDS = range(1, 31)
 
-# Probes for the headroom margins (vds - vdsat), one finger of each switch and one of M_gm.
-SWITCH_P = "@m.xtop.xsw.xswp0.msky130_fd_pr__nfet_01v8"
-SWITCH_N = "@m.xtop.xsw.xswn0.msky130_fd_pr__nfet_01v8"
-GM = "@m.xtop.xgm.xm00.msky130_fd_pr__nfet_01v8"
+# One finger of each switch and one of M_gm, found by their terminals, since extraction renumbers
+# devices: (instance of the block in tidmix_top, block, drain, gate, source).
+PROBED = {
+    "switch_p": ("xsw", "tidmix_switch", "out_p", "gp", "tail"),
+    "switch_n": ("xsw", "tidmix_switch", "out_n", "gn", "tail"),
+    "gm": ("xgm", "tidmix_gm", "tail", "gate", "src"),
+    "lobuf_p": ("xlobuf", "tidmix_lobuf", "p1", "lo_p", "vss"),
+    "lobuf_n": ("xlobuf", "tidmix_lobuf", "n1", "lo_n", "vss"),
+}
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
 def netlist():
@@ -43,6 +50,44 @@ def netlist():
     path = build / "cells.spice"
     path.write_text("".join(f".include {ROOT / 'circuits' / name}.spice\n" for name in LEAVES))
     return path
+
+
+def expanded(path):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines.append(expanded(words[1].strip("\"'")))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuit(text, name):
+    """The text of one .subckt of a netlist, from its .subckt line to its .ends."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if len(found) != 1:
+        raise ValueError(f"netlist has {len(found)} subcircuits named {name}, expected exactly 1")
+    return found[0]
+
+
+def find_device(text, block, drain, gate, source):
+    """The first nfet_01v8 of a block with these terminals, drain and source in either order."""
+    for line in subcircuit(text, block).splitlines():
+        words = line.lower().split()
+        if len(words) < 6 or not words[0].startswith("x") or words[5] != NFET:
+            continue
+        if words[2] == gate and {words[1], words[3]} == {drain, source}:
+            return words[0]
+    raise ValueError(f"{block} has no {NFET} from {drain} to {source} with gate {gate}")
+
+
+def probes(cells):
+    """ngspice names of the probed devices inside xtop, for the netlist that this run simulates."""
+    text = expanded(cells)
+    return {key: f"@m.xtop.{instance}.{find_device(text, block, *terminals)}.m{NFET}"
+            for key, (instance, block, *terminals) in PROBED.items()}
 
 
 def run_folder(name):
@@ -66,13 +111,13 @@ def trim_bits(code):
     return [(word >> bit) & 1 for bit in range(6)]
 
 
-def chain_deck(header_text, cells, sources, analysis, title):
+def chain_deck(header_text, cells, sources, analysis, title, top=TOP):
     """One deck around tidmix_top. Only sources and analysis differ between decks."""
     return "\n".join([
         f"* tidmix {title}",
         header_text,
         f".include {cells}",
-        f".include {TOP}",
+        f".include {top}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "xtop vdd vss rf_in lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 tidmix_top",
@@ -94,16 +139,6 @@ def trim_sources(code):
     return "\n".join(f"Vtrim{bit} trim{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(trim_bits(code)))
 
 
-def dc_sources():
-    """LO inputs both follow one swept level, the RF pin rests at 0 V."""
-    return "\n".join([
-        "Vrf rf_source 0 0",
-        "Vlop lo_p_source 0 0",
-        "Elon lo_n_source 0 lo_p_source 0 1",
-        trim_sources(0),
-    ])
-
-
 def two_tone_sources(tone_dbm, code, tones=TONES):
     amplitude = 2 * available_amplitude(tone_dbm)
     period = 1 / LO
@@ -117,36 +152,42 @@ def two_tone_sources(tone_dbm, code, tones=TONES):
     ])
 
 
-# Each DC point costs a full operating point here, because the kit's compatibility mode makes
-# ngspice fall back to gmin stepping at every point of a sweep with the bias start-up in circuit.
-# So a coarse sweep finds both trip points and two fine sweeps of 13 points resolve them. The trip
-# is read at the second stage's output: the whole chain switches within one 2 mV step, while two
-# stages leave a slope that interpolates well, and later stages' offsets divide by their gain.
-# Control-block measures cannot see .param values, so the levels are typed in per corner.
-OFFSET_ANALYSIS = """.control
-dc Vlop 0.5 1.3 20m
-meas dc coarse_p find v(lo_p_source) when v(xtop.xlobuf.p2)={half:.6f} cross=1
-meas dc coarse_n find v(lo_p_source) when v(xtop.xlobuf.n2)={half:.6f} cross=1
-let from_p = coarse_p - 12m
-let to_p = coarse_p + 12m
-let from_n = coarse_n - 12m
-let to_n = coarse_n + 12m
-set from_p = "$&from_p"
-set to_p = "$&to_p"
-set from_n = "$&from_n"
-set to_n = "$&to_n"
-dc Vlop $from_p $to_p 2m
-meas dc trip_p find v(lo_p_source) when v(xtop.xlobuf.p2)={half:.6f} cross=1
-dc Vlop $from_n $to_n 2m
-meas dc trip_n find v(lo_p_source) when v(xtop.xlobuf.n2)={half:.6f} cross=1
-alter Vlop dc = {vdd:.6f}
-op
-let out_p_high = v(xtop.out_p)
-let out_n_high = v(xtop.out_n)
-let switch_gm = {switch_p}[gm]
-let switch_id = {switch_p}[id]
-print out_p_high out_n_high switch_gm switch_id
-.endc"""
+# The trip points come from one slow transient ramp of both LO inputs, not from DC sweeps: with
+# the kit's compatibility mode every DC point fell back to gmin stepping. The ramp moves 4.5 mV a
+# nanosecond, so the buffers' own delay shifts both trips alike by well under a millivolt. The trip
+# is read at the second stage's output, where two stages leave a slope that interpolates well.
+RAMP_FROM, RAMP_TO = 0.45, 1.35
+RAMP_HOLD, RAMP_TIME, TOP_HOLD = 20e-9, 200e-9, 60e-9
+
+
+def ramp_sources():
+    """Both LO inputs follow one slow ramp from below to above the buffers' trip, then sit at vdd."""
+    top = RAMP_HOLD + RAMP_TIME
+    return "\n".join([
+        "Vrf rf_source 0 0",
+        f"Vlop lo_p_source 0 pwl(0 {RAMP_FROM} {RAMP_HOLD:g} {RAMP_FROM} {top:g} {RAMP_TO} {top + 5e-9:g} {{vdd}}"
+        f" {top + 5e-9 + TOP_HOLD:g} {{vdd}})",
+        "Elon lo_n_source 0 lo_p_source 0 1",
+        trim_sources(0),
+    ])
+
+
+def offset_analysis(vdd, switch):
+    end = RAMP_HOLD + RAMP_TIME + 5e-9 + TOP_HOLD
+    return "\n".join([
+        f".save v(lo_p_source) v(xtop.xlobuf.p2) v(xtop.xlobuf.n2) v(xtop.out_p) v(xtop.out_n) {switch}[gm] {switch}[id]",
+        f".tran 0.05n {end:g} 0 0.1n",
+        ".control",
+        "run",
+        f"meas tran trip_p find v(lo_p_source) when v(xtop.xlobuf.p2)={vdd / 2:.6f} cross=1",
+        f"meas tran trip_n find v(lo_p_source) when v(xtop.xlobuf.n2)={vdd / 2:.6f} cross=1",
+        f"meas tran out_p_high avg v(xtop.out_p) from={end - 10e-9:g} to={end:g}",
+        f"meas tran out_n_high avg v(xtop.out_n) from={end - 10e-9:g} to={end:g}",
+        f"meas tran switch_gm find {switch}[gm] at={end:g}",
+        f"meas tran switch_id find {switch}[id] at={end:g}",
+        "print trip_p trip_n out_p_high out_n_high switch_gm switch_id",
+        ".endc",
+    ])
 
 
 @dataclass
@@ -180,8 +221,8 @@ def switch_skew(split, gm_over_id, vdd):
 
 def offsets(header_text, cells, folder, seed, vdd):
     """Switch-pair and LO-buffer offsets at one seed, as equivalent skew of the LO crossing."""
-    analysis = OFFSET_ANALYSIS.format(half=vdd / 2, vdd=vdd, switch_p=SWITCH_P)
-    deck = chain_deck(headers.seeded(header_text, seed), cells, dc_sources(), analysis, f"offsets seed {seed}")
+    analysis = offset_analysis(vdd, probes(cells)["switch_p"])
+    deck = chain_deck(headers.seeded(header_text, seed), cells, ramp_sources(), analysis, f"offsets seed {seed}")
     found = ngspice.values(ngspice.run(deck, folder, f"offsets_{seed}"))
     drop_p, drop_n = vdd - found["out_p_high"], vdd - found["out_n_high"]
     split = (drop_p - drop_n) / (drop_p + drop_n)
@@ -200,18 +241,19 @@ def worst_seed(table):
     return max(table, key=lambda row: (abs(row.total_ps), -row.seed))
 
 
-def two_tone_analysis(extra_probes=()):
-    probes = " ".join(["v(if_p)", "v(if_n)", "v(rf_in)", "v(xtop.gate)", "v(xtop.out_p)", "v(xtop.out_n)", "v(xtop.tail)",
-                       "v(xtop.src)", f"{SWITCH_P}[vdsat]", f"{SWITCH_N}[vdsat]", f"{GM}[vdsat]", "i(Vdd)", *extra_probes])
-    stop = SETTLE + WINDOW
+def two_tone_analysis(device, window=WINDOW):
+    switch_p, switch_n, gm = device["switch_p"], device["switch_n"], device["gm"]
+    saved = " ".join(["v(if_p)", "v(if_n)", "v(rf_in)", "v(xtop.gate)", "v(xtop.out_p)", "v(xtop.out_n)", "v(xtop.tail)",
+                      "v(xtop.src)", f"{switch_p}[vdsat]", f"{switch_n}[vdsat]", f"{gm}[vdsat]", "i(Vdd)"])
+    stop = SETTLE + window
     return "\n".join([
-        f".save {probes}",
+        f".save {saved}",
         f".tran 1p {stop:g} {SETTLE - 2e-9:g} {STEP:g}",
         ".control",
         "run",
         "wrdata two_tone.data v(if_p)-v(if_n) v(rf_in) v(xtop.gate)"
-        f" v(xtop.out_p)-v(xtop.tail)-{SWITCH_P}[vdsat] v(xtop.out_n)-v(xtop.tail)-{SWITCH_N}[vdsat]"
-        f" v(xtop.tail)-v(xtop.src)-{GM}[vdsat] i(Vdd) v(xtop.out_p) v(xtop.out_n)",
+        f" v(xtop.out_p)-v(xtop.tail)-{switch_p}[vdsat] v(xtop.out_n)-v(xtop.tail)-{switch_n}[vdsat]"
+        f" v(xtop.tail)-v(xtop.src)-{gm}[vdsat] i(Vdd) v(xtop.out_p) v(xtop.out_n)",
         ".endc",
     ])
 
@@ -228,19 +270,20 @@ class TwoTone:
     levels: dict = field(default_factory=dict)
 
 
-def two_tone(header_text, cells, folder, seed, code, tone_dbm=-25.0, name="two_tone"):
+def two_tone(header_text, cells, folder, seed, code, tone_dbm=-25.0, name="two_tone", tones=TONES, window=WINDOW, top=TOP):
     """The -25 dBm two-tone of the whole chain at one seed and trim code."""
     text = headers.seeded(header_text, seed) if seed else header_text
-    deck = chain_deck(text, cells, two_tone_sources(tone_dbm, code), two_tone_analysis(), f"two-tone seed {seed} code {code}")
+    deck = chain_deck(text, cells, two_tone_sources(tone_dbm, code, tones), two_tone_analysis(probes(cells), window),
+                      f"two-tone seed {seed} code {code}", top)
     run_folder = Path(folder) / name
-    ngspice.run(deck, run_folder, name)
+    ngspice.run(deck, run_folder, name, minutes=60)
     time, (output, pin, gate, switch_p, switch_n, gm, supply, out_p, out_n) = spectrum.read_wrdata(run_folder / "two_tone.data", 9)
-    intermediate = [tone - LO for tone in TONES]
-    first, second, im2 = spectrum.two_tone(time, output, SETTLE, WINDOW, *intermediate, max_step=STEP)
-    pins = spectrum.phasors(time, pin, SETTLE, WINDOW, TONES, max_step=STEP)
-    gates = spectrum.phasors(time, gate, SETTLE, WINDOW, TONES, max_step=STEP)
+    intermediate = [tone - LO for tone in tones]
+    first, second, im2 = spectrum.two_tone(time, output, SETTLE, window, *intermediate, max_step=STEP)
+    pins = spectrum.phasors(time, pin, SETTLE, window, tones, max_step=STEP)
+    gates = spectrum.phasors(time, gate, SETTLE, window, tones, max_step=STEP)
     gain = (spectrum.db(first / pins[0]) + spectrum.db(second / pins[1])) / 2
-    inside = (time >= SETTLE) & (time <= SETTLE + WINDOW)
+    inside = (time >= SETTLE) & (time <= SETTLE + window)
     levels = {name: float(np.mean(values[inside])) for name, values in (("gate", gate), ("out_p", out_p), ("out_n", out_n))}
     return TwoTone(
         gain_db=gain,

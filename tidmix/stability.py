@@ -11,7 +11,6 @@ LO static, and the transient step runs on an unbroken copy with a small current 
 
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -29,24 +28,11 @@ class LoopError(ValueError):
     """A loop-gain record that gives no margin."""
 
 
-def subcircuit(text, name):
-    """The text of one .subckt of a netlist, from its .subckt line to its .ends."""
-    found = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if len(found) != 1:
-        raise LoopError(f"netlist has {len(found)} subcircuits named {name}, expected exactly 1")
-    return found[0]
-
-
-def expanded(path):
-    """A netlist's text with its .include lines replaced by the files they name."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            lines.append(expanded(words[1].strip("\"'")))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+def bias_text(netlist_text):
+    try:
+        return chain.subcircuit(netlist_text, "tidmix_bias")
+    except ValueError as error:
+        raise LoopError(str(error)) from None
 
 
 def renamed(body, old, new):
@@ -55,7 +41,7 @@ def renamed(body, old, new):
 
 def broken_bias(netlist_text):
     """The bias with its loop opened for AC at the gate of xvt_source."""
-    body = renamed(subcircuit(netlist_text, "tidmix_bias"), "tidmix_bias", "tidmix_bias_loop")
+    body = renamed(bias_text(netlist_text), "tidmix_bias", "tidmix_bias_loop")
     body, count = BREAK_LINE.subn(r"\g<1>pvt_loop\g<2>", body)
     if count != 1:
         raise LoopError(f"found {count} xvt_source lines with gate pvt, expected exactly 1")
@@ -64,7 +50,7 @@ def broken_bias(netlist_text):
 
 def stepped_bias(netlist_text):
     """The bias closed, with a current step into vt."""
-    body = renamed(subcircuit(netlist_text, "tidmix_bias"), "tidmix_bias", "tidmix_bias_step")
+    body = renamed(bias_text(netlist_text), "tidmix_bias", "tidmix_bias_step")
     step = f"Istep vss vt dc 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {STEP_A:g})"
     return body.replace("\n.ends", f"\n{step}\n.ends", 1)
 
@@ -154,7 +140,7 @@ def overshoot_pct(time, value, start):
 def main():
     header_text = headers.current()
     cells = chain.netlist()
-    netlist_text = expanded(cells)
+    netlist_text = chain.expanded(cells)
     folder = chain.run_folder("stability")
 
     ac = "\n".join([

@@ -1,0 +1,104 @@
+"""IM2 phase of the whole chain against the beat, at the IIP2 seed and code 0.
+
+    python3 -m tidmix.memory [--seed N] [--beats 1,5,10,20,40] [--variant NAME ...] [--jobs N]
+
+A memoryless chain gives the same phase for IM2 / (g2 conj(g1)) at every beat, where g1 and g2 are
+the gate phasors of the two tones, once the load's own phase at the beat is taken out. The lower
+tone stays at LO + 60 MHz and the upper one moves with the beat. Variants are diagnostic copies of
+tidmix_top with one bias node held by a large capacitor; they are never part of the product.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import benches, chain, corr, ngspice, spectrum
+from . import header as headers
+
+LOW_IF = 60e6
+
+# diagnostic holds, each a line added inside a copy of tidmix_top
+VARIANTS = {
+    "base": [],
+    "bleed_held": ["Cdiag_bleed vb_bleed vss 1u"],
+    "gm_bias_held": ["Cdiag_vb_gm vb_gm vss 1u"],
+    "square_bias_held": ["Cdiag_vb_sq vb_sq vss 1u"],
+    "all_held": ["Cdiag_bleed vb_bleed vss 1u", "Cdiag_vb_gm vb_gm vss 1u", "Cdiag_vb_sq vb_sq vss 1u"],
+}
+
+
+def window_for(beat):
+    """Shortest window in which LO + 60 MHz, the upper tone and their beat are all whole cycles."""
+    step = math.gcd(int(round(LOW_IF)), int(round(beat)))
+    return 1 / step
+
+
+def variant_top(name, folder):
+    lines = VARIANTS[name]
+    if not lines:
+        return chain.TOP
+    text = chain.TOP.read_text()
+    if text.count("\n.ends tidmix_top") != 1:
+        raise ValueError("tidmix_top has no single '.ends tidmix_top' line")
+    text = text.replace("\n.ends tidmix_top", "\n" + "\n".join(lines) + "\n.ends tidmix_top")
+    path = Path(folder) / f"top_{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def load_phase(header_text, cells, folder, beat):
+    """Phase of the load's differential transimpedance at the beat, in degrees."""
+    analysis = f"ac lin 1 {beat:g} {beat:g}\nlet z_real = real(v(if_p)-v(if_n))\nlet z_imag = imag(v(if_p)-v(if_n))\nprint z_real z_imag"
+    deck = corr.LOAD_DECK.format(title="load phase", header=header_text, cells=cells, p=1, n=-1, analysis=analysis)
+    found = ngspice.values(ngspice.run(deck, folder, f"load_{beat / 1e6:g}mhz"))
+    return math.degrees(math.atan2(found["z_imag"], found["z_real"]))
+
+
+def measure(header_text, cells, folder, seed, variant, beat):
+    tones = (chain.LO + LOW_IF, chain.LO + LOW_IF + beat)
+    name = f"{variant}_{beat / 1e6:g}mhz"
+    top = variant_top(variant, Path(folder) / "tops")
+    result = chain.two_tone(header_text, cells, folder, seed, 0, name=name, tones=tones, window=window_for(beat), top=top)
+    g1, g2 = result.gate
+    ratio = result.im2 / (g2 * g1.conjugate())
+    return variant, beat, result, ratio
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m tidmix.memory")
+    parser.add_argument("--seed", type=int, default=0, help="mismatch seed; 0 picks the IIP2 seed from the offsets")
+    parser.add_argument("--beats", default="1,5,10,20,40", help="beats in MHz")
+    parser.add_argument("--variant", nargs="*", default=["base"], choices=sorted(VARIANTS))
+    parser.add_argument("--jobs", type=int, default=1)
+    options = parser.parse_args(argv)
+    beats = [float(text) * 1e6 for text in options.beats.split(",")]
+    if any(beat <= 0 or beat >= 200e6 for beat in beats):
+        raise ValueError("beats must lie between 0 and 200 MHz")
+
+    header_text, cells, folder, vdd = benches.setting()
+    folder = folder / "memory"
+    seed = options.seed or benches.pick_seed(header_text, cells, folder, vdd)
+    print(f"seed = {seed}")
+    loads = {beat: load_phase(header_text, cells, folder / "load", beat) for beat in beats}
+
+    work = [(variant, beat) for variant in options.variant for beat in beats]
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        results = list(pool.map(lambda item: measure(header_text, cells, folder, seed, *item), work))
+
+    for variant, beat, result, ratio in results:
+        phase = math.degrees(cmath.phase(ratio)) - loads[beat]
+        print(f"{variant} beat {beat / 1e6:g} MHz: im2 {abs(result.im2) * 1e6:.3f} uV, "
+              f"im2 per gate product {abs(ratio):.4f} /V, phase {phase:+.2f} deg (load {loads[beat]:+.2f} deg), "
+              f"iip2 {result.iip2_dbm:.2f} dBm, gain {result.gain_db:.2f} dB")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ngspice.SimulationError, spectrum.RecordError, headers.HeaderError, ValueError, OSError) as error:
+        sys.exit(f"error: {type(error).__name__}: {error}")
