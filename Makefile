@@ -2,10 +2,11 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/tidmix.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,27 +14,36 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
 check: test signoff
 
-test:
+# what the targets need on a fresh machine: ngspice from Debian, numpy, scipy and pytest from PyPI
+deps:
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "error: the sign-off command signoff is not installed"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "error: no sky130A kit under $(PDK_ROOT)"; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages numpy scipy pytest
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: deps layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole chain at typical: untrimmed IIP2 and gain at the worst seed, small-signal gain and power
-main:
+main: deps
 	signoff sim $(CONFIG) iip2 --corner tt
 	signoff sim $(CONFIG) chain --corner tt
 
 # one bench at one corner, for example make sim BENCH=s11 CORNER=ss_cold
-sim:
+sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # switch-pair and LO-buffer offsets of seeds 1 to 30, and the seed the IIP2 benches take
-offsets:
+offsets: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.benches offsets
 
 # the mismatch draw at one seed with the deck's sources set for DC and for the two-tone
-same-offsets:
+same-offsets: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.benches same_offsets
 
 # the stability bench on a copy of the project whose bias has lost its Miller capacitor
@@ -44,7 +54,7 @@ stability-no-miller:
 	cd build/no_miller && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.stability
 
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
-split:
+split: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.split
 
 netlists:

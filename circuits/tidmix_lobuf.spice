@@ -20,12 +20,4 @@ xn3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xn3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2
 xn4n gn n3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak pull-down, high crossing
 xn4p gn n3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ strong pull-up, high crossing
-
-* estimated wire load
-cwp1 p1 vss 2f
-cwp2 p2 vss 2f
-cwp3 p3 vss 3f
-cwn1 n1 vss 2f
-cwn2 n2 vss 2f
-cwn3 n3 vss 3f
 .ends tidmix_lobuf
