@@ -1,7 +1,8 @@
 * tidmix load: R_L, C_L and R_f per side
 .subckt tidmix_load vdd vss out_p out_n if_p if_n
 
-* R_L, four 1 kohm units per side, interleaved in layout
+* R_L, four 1 kohm units per side, interleaved in layout between two dummies
+* strapped to vss at both ends, which LVS drops
 xrlp1 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=16.35 $ 1k unit, widest for matching
 xrlp2 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=16.35 $ 1k unit
 xrlp3 vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=16.35 $ 1k unit
@@ -20,8 +21,4 @@ xrfp1 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 70 ohm pair, pole 
 xrfp2 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 xrfn1 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 xrfn2 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
-
-* estimated wire load
-cwop out_p vss 5f
-cwon out_n vss 5f
 .ends tidmix_load
