@@ -21,13 +21,24 @@ from . import header as headers
 
 LOW_IF = 60e6
 
-# diagnostic holds, each a line added inside a copy of tidmix_top
+# Diagnostic copies of tidmix_top: lines added before .ends, and instance lines rewritten. Every
+# instance stays in place, so the mismatch draw of the seed is unchanged.
+IDEAL_LO = [
+    "Cdiag_gp_load gp vss 100f",
+    "Cdiag_gn_load gn vss 100f",
+    "Vdiag_gp gp_ideal_src vss pulse(0 1.8 0 30p 30p {0.5/2.4e9-30p} {1/2.4e9})",
+    "Vdiag_gn gn_ideal_src vss pulse(1.8 0 0 30p 30p {0.5/2.4e9-30p} {1/2.4e9})",
+    "Rdiag_gp gp_ideal_src gp_ideal 50",
+    "Rdiag_gn gn_ideal_src gn_ideal 50",
+]
 VARIANTS = {
-    "base": [],
-    "bleed_held": ["Cdiag_bleed vb_bleed vss 1u"],
-    "gm_bias_held": ["Cdiag_vb_gm vb_gm vss 1u"],
-    "square_bias_held": ["Cdiag_vb_sq vb_sq vss 1u"],
-    "all_held": ["Cdiag_bleed vb_bleed vss 1u", "Cdiag_vb_gm vb_gm vss 1u", "Cdiag_vb_sq vb_sq vss 1u"],
+    "base": ([], {}),
+    "bleed_held": (["Cdiag_bleed vb_bleed vss 1u"], {}),
+    "gm_bias_held": (["Cdiag_vb_gm vb_gm vss 1u"], {}),
+    "square_bias_held": (["Cdiag_vb_sq vb_sq vss 1u"], {}),
+    "array_off_outputs": (["Vdiag_corr_p corr_p vss 1.55", "Vdiag_corr_n corr_n vss 1.55"],
+                          {"xcorr vdd vss gate vb_sq out_p out_n": "xcorr vdd vss gate vb_sq corr_p corr_n"}),
+    "ideal_lo": (IDEAL_LO, {"xsw out_p out_n gp gn tail": "xsw out_p out_n gp_ideal gn_ideal tail"}),
 }
 
 
@@ -38,12 +49,16 @@ def window_for(beat):
 
 
 def variant_top(name, folder):
-    lines = VARIANTS[name]
-    if not lines:
+    lines, rewrites = VARIANTS[name]
+    if not lines and not rewrites:
         return chain.TOP
     text = chain.TOP.read_text()
     if text.count("\n.ends tidmix_top") != 1:
         raise ValueError("tidmix_top has no single '.ends tidmix_top' line")
+    for old, new in rewrites.items():
+        if text.count(old) != 1:
+            raise ValueError(f"tidmix_top has no single line with {old!r}")
+        text = text.replace(old, new)
     text = text.replace("\n.ends tidmix_top", "\n" + "\n".join(lines) + "\n.ends tidmix_top")
     path = Path(folder) / f"top_{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

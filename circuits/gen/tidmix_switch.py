@@ -35,16 +35,7 @@ def netlist():
         note = " $ copies of the bias diode unit, 30 x 40 uA" if k == 0 else ""
         lines.append(f"xbleed{k} tail vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 {size}{note}")
 
-    lines += [
-        "",
-        "* estimated wire load",
-        "cwgp gp vss 6f",
-        "cwgn gn vss 6f",
-        "cwtail tail vss 8f",
-        "cwop out_p vss 4f",
-        "cwon out_n vss 4f",
-        ".ends tidmix_switch",
-    ]
+    lines.append(".ends tidmix_switch")
     return "\n".join(lines) + "\n"
 
 
