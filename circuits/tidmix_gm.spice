@@ -42,11 +42,7 @@ xcb3 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * C_ex, 0.47 pF, most of the input capacitance, sets the real part with Ls
 xcex gate src sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
 
-* R_B, about 5 kohm
-xrb vb gate vss sky130_fd_pr__res_high_po w=1 l=14
+* R_B, about 5 kohm at the generator's 1.41 um width
+xrb vb gate vss sky130_fd_pr__res_high_po w=1.41 l=20.2
 
-* estimated wire load
-cwire_gate gate vss 10f
-cwire_src src vss 10f
-cwire_tail tail vss 10f
 .ends
