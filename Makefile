@@ -54,8 +54,8 @@ stability-no-miller:
 	cd build/no_miller && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.stability
 
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
-split: deps
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.split
+split: deps layout
+	signoff sim $(CONFIG) split --corner $(CORNER)
 
 netlists:
 	$(PYTHON) circuits/gen/tidmix_switch.py

@@ -11,13 +11,15 @@ set dummy_x 8.4
 set link_x1 7.58
 set link_x2 7.84
 set rb_l 20.2
+set cex_side 15.1
 
 # C_B, C_ex and R_B centres, picked from the generated cells' extents. The gate head of R_B
 # sits l / 2 + 1 um from its centre, under the right gate link.
 set cb_x 5.2
 set cb_y 29.4
-set cex_x 18.0
-set cex_y -3.5
+# C_ex grows right and down from its top-left corner
+set cex_x [expr {18.0 + ($cex_side - 15.1) / 2}]
+set cex_y [expr {-3.5 - ($cex_side - 15.1) / 2}]
 set rb_x [expr {($link_x1 + $link_x2) / 2 - $rb_l / 2 - 1.0}]
 set rb_y -5.0
 
@@ -93,8 +95,8 @@ dict set p ny 2
 generate cb sky130_fd_pr__cap_mim_m3_1 $p
 place cb $cb_x $cb_y
 
-dict set p w 15.1
-dict set p l 15.1
+dict set p w $cex_side
+dict set p l $cex_side
 dict set p nx 1
 dict set p ny 1
 generate cex sky130_fd_pr__cap_mim_m3_1 $p
@@ -176,7 +178,7 @@ rect via3 4.2 3.0 6.8 3.8
 rect metal4 4.0 2.8 $cex_x 4.0
 
 # source plate, wide and short, into the C_ex bottom plate
-set cex_left [expr {$cex_x - 8.48}]
+set cex_left [expr {$cex_x - $cex_side / 2 - 0.93}]
 rect metal3 -7.4 -4.0 [expr {$cex_left + 0.3}] -0.2
 
 # tail out to the left

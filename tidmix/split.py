@@ -1,6 +1,6 @@
 """Where the droop comes from: the RF tilt of the input and the IF roll-off of the load, from AC runs.
 
-    python3 -m tidmix.split        (corner from SIGNOFF_CORNER, default tt)
+    python3 -m tidmix.split        (as a command bench, or by hand at SIGNOFF_CORNER, default tt)
 
 The RF part is the current into out_p per volt at the pin, with the LO static (lo_p high), over
 2.20 to 2.84 GHz. A 0 V source between the switch pair and out_p reads that current, so the deck
@@ -8,9 +8,7 @@ carries its own copy of tidmix_top. The IF part is tidmix_load alone with the IF
 driven by equal and opposite currents into out_p and out_n.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -43,9 +41,8 @@ print load_droop_db"""
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    header = headers.by_hand(corner)
-    folder = chain.ROOT / "build" / "runs" / corner / "split"
+    header = headers.current()
+    folder = chain.run_folder("split")
     cells = chain.netlist()
     top = chain.TOP.read_text()
     if top.count("xsw out_p out_n ") != 1:
@@ -60,6 +57,7 @@ def main():
     print(f"rf_peak_ghz = {frequency[np.argmax(pin_gm)] / 1e9:.3f}")
     print(f"rf_tilt_db = {20 * np.log10(low / high):.4f}")
     print(f"s11_2g4_db = {20 * np.log10(np.interp(2.4e9, frequency, s11)):.3f}")
+    print(f"pin_gm_2g44_ms = {1e3 * np.interp(2.44e9, frequency, pin_gm):.3f}")
 
     deck = corr.LOAD_DECK.format(title="droop", header=header, cells=cells, p=1, n=-1, analysis=LOAD_DROOP)
     found = ngspice.values(ngspice.run(deck, folder, "load"))
