@@ -1,11 +1,12 @@
 """Checks of a plain deck's log, and figures from the records that the chain and droop decks write.
 
-Run after a deck, in its folder: python3 -m tidmix.post chain|droop|log [folder]
+Run after a deck, in its folder: python3 -m tidmix.post chain|droop|noise|log [folder]
 Every command first reads the deck's run.log and exits non-zero on an error, a time-step failure,
 a failed measure or an operating point that converged only through the transient fallback
 (design review R12); 'log' does only that, for decks that print their figures themselves.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -46,6 +47,42 @@ def droop(folder):
     print(f"droop_db = {max(abs(gain - gains[0]) for gain in gains[1:]):.4f}")
 
 
+NOISE_IF = 40e6
+NOISE_WINDOW = 25e-9
+NOISE_STEP = 5e-12
+
+
+def noise_figure(rf_total, rf_chain, load_out, pin_per_emf, gain):
+    """DSB noise factor from the held-switch RF densities, the load's IF density and the gain.
+
+    rf_total and rf_chain are densities referred to the source EMF with and without the source
+    resistor's noise; load_out is the load's differential output density at IF; gain is the
+    conversion gain from the RF pin to the differential output. The source noise reaches the
+    output from both sidebands.
+    """
+    source = rf_total - rf_chain
+    if not (source > 0 and rf_chain >= 0 and load_out >= 0 and pin_per_emf > 0 and gain > 0):
+        raise ValueError("noise densities or gain out of range")
+    source_out = 2 * source * pin_per_emf ** 2 * gain ** 2
+    return rf_total / source, rf_total / source + load_out / source_out
+
+
+def noise(folder):
+    found = ngspice.values((folder / "run.log").read_text(errors="replace"))
+    names = ["rf_source_density", "rf_chain", "load_out", "pin_per_emf"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"run.log has no {', '.join(missing)}")
+    time, (output, pin) = spectrum.read_wrdata(folder / "noise.data", 2)
+    gain = abs(spectrum.phasors(time, output, SETTLE, NOISE_WINDOW, [NOISE_IF], NOISE_STEP)[0]
+               / spectrum.phasors(time, pin, SETTLE, NOISE_WINDOW, [LO + NOISE_IF], NOISE_STEP)[0])
+    rf_total = found["rf_source_density"] + found["rf_chain"]
+    held, whole = noise_figure(rf_total, found["rf_chain"], found["load_out"], found["pin_per_emf"], gain)
+    print(f"noise_gain_db = {spectrum.db(gain):.3f}")
+    print(f"nf_held_db = {10 * math.log10(held):.3f}")
+    print(f"nf_dsb_db = {10 * math.log10(whole):.3f}")
+
+
 def log(folder):
     """Refuse the run whose log reports an error, a collapsed time step or a failed operating point."""
     path = folder / "run.log"
@@ -58,15 +95,15 @@ def log(folder):
 
 
 def main(argv):
-    commands = {"chain": chain, "droop": droop, "log": None}
+    commands = {"chain": chain, "droop": droop, "noise": noise, "log": None}
     if len(argv) not in (2, 3) or argv[1] not in commands:
-        sys.exit("usage: python3 -m tidmix.post chain|droop|log [folder]")
+        sys.exit("usage: python3 -m tidmix.post chain|droop|noise|log [folder]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         log(folder)
         if commands[argv[1]]:
             commands[argv[1]](folder)
-    except (spectrum.RecordError, ngspice.SimulationError) as error:
+    except (spectrum.RecordError, ngspice.SimulationError, ValueError) as error:
         sys.exit(f"error: {error}")
 
 
