@@ -6,7 +6,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -34,6 +34,11 @@ main: deps
 	signoff sim $(CONFIG) iip2 --corner tt
 	signoff sim $(CONFIG) chain --corner tt
 
+# the IIP2 rows on the schematic transistors, beside the CI figures on the extracted core
+iip2-schematic: deps
+	signoff sim $(CONFIG) iip2 --schematic -j 3
+	signoff sim $(CONFIG) iip2_trim --schematic --corner tt
+
 # one bench at one corner, for example make sim BENCH=s11 CORNER=ss_cold
 sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -52,6 +57,10 @@ stability-no-miller:
 	cp -r circuits tidmix benches build/no_miller/
 	cd build/no_miller && patch -s -p1 < $(CURDIR)/tests/cases/stability_no_miller.patch
 	cd build/no_miller && SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.stability
+
+# each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md
+crossings: deps layout
+	$(PYTHON) -m tidmix.crossings --jobs 5
 
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
 split: deps layout

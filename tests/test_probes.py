@@ -40,3 +40,19 @@ def test_includes_are_followed(tmp_path):
     (tmp_path / "switch.spice").write_text(SCHEMATIC)
     (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'switch.spice'}\n")
     assert ".subckt tidmix_switch" in chain.expanded(tmp_path / "cells.spice")
+
+
+def test_lowest_crossing_of_two_ramps():
+    import numpy as np
+    time = np.linspace(0, 4, 401)
+    rising = np.where(time % 2 < 1, time % 2, 2 - time % 2)
+    falling = 1 - rising
+    # they cross at 0.5 on every edge
+    assert chain.lowest_crossing(1.2 * rising, 1.2 * falling) == pytest.approx(0.6, abs=1e-6)
+    assert chain.lowest_crossing(1.2 * falling + 0.1, 1.2 * rising) == pytest.approx(0.65, abs=1e-6)
+
+
+def test_waveforms_that_never_cross_fail():
+    import numpy as np
+    with pytest.raises(ValueError):
+        chain.lowest_crossing(np.ones(10), np.zeros(10))

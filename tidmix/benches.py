@@ -1,6 +1,6 @@
 """Command benches of the whole chain: IIP2 at the worst seed, the trim search, the offset table.
 
-    python3 -m tidmix.benches iip2 | iip2_trim | offsets | same_offsets
+    python3 -m tidmix.benches iip2 | iip2_trim | crossing | offsets | same_offsets
 
 Inside a sign-off run the header, netlist, corner and folder come from signoff's environment;
 run by hand (make), the header is written for SIGNOFF_CORNER (default tt) and the folder is
@@ -46,6 +46,7 @@ def report(result, prefix=""):
     print(f"{prefix}gain_db = {result.gain_db:.3f}")
     print(f"{prefix}switch_margin_v = {result.switch_margin_v:.4f}")
     print(f"{prefix}gm_margin_v = {result.gm_margin_v:.4f}")
+    print(f"{prefix}lo_crossing_v = {result.lo_crossing_v:.4f}")
     print(f"{prefix}supply_ma = {result.supply_ma:.4f}")
 
 
@@ -76,6 +77,19 @@ def iip2_trim():
     report(trimmed)
 
 
+def crossing():
+    """The chain at -50 dBm per tone, no mismatch, at code 0 and at full scale of either sign."""
+    text, cells, folder, vdd = setting()
+    for code in (0, 31, -31):
+        result = chain.two_tone(text, cells, folder, 0, code, tone_dbm=-50.0, name=f"code{code:+d}")
+        name = f"code{'_plus' if code > 0 else '_minus' if code < 0 else ''}{abs(code)}_"
+        print(f"{name}gain_db = {result.gain_db:.3f}")
+        print(f"{name}power_mw = {result.supply_ma * vdd:.3f}")
+        print(f"{name}lo_crossing_v = {result.lo_crossing_v:.4f}")
+        print(f"{name}switch_margin_v = {result.switch_margin_v:.4f}")
+        print(f"{name}gm_margin_v = {result.gm_margin_v:.4f}")
+
+
 def offsets():
     text, cells, folder, vdd = setting()
     pick_seed(text, cells, folder, vdd)
@@ -101,7 +115,8 @@ def same_offsets(seed=7):
 
 
 def main(argv):
-    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "offsets": offsets, "same_offsets": same_offsets}
+    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "crossing": crossing, "offsets": offsets,
+                "same_offsets": same_offsets}
     if len(argv) != 2 or argv[1] not in commands:
         sys.exit(f"usage: python3 -m tidmix.benches {'|'.join(commands)}")
     try:

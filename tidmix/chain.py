@@ -244,7 +244,7 @@ def worst_seed(table):
 def two_tone_analysis(device, window=WINDOW):
     switch_p, switch_n, gm = device["switch_p"], device["switch_n"], device["gm"]
     saved = " ".join(["v(if_p)", "v(if_n)", "v(rf_in)", "v(xtop.gate)", "v(xtop.out_p)", "v(xtop.out_n)", "v(xtop.tail)",
-                      "v(xtop.src)", f"{switch_p}[vdsat]", f"{switch_n}[vdsat]", f"{gm}[vdsat]", "i(Vdd)"])
+                      "v(xtop.src)", "v(xtop.gp)", "v(xtop.gn)", f"{switch_p}[vdsat]", f"{switch_n}[vdsat]", f"{gm}[vdsat]", "i(Vdd)"])
     stop = SETTLE + window
     return "\n".join([
         f".save {saved}",
@@ -253,9 +253,19 @@ def two_tone_analysis(device, window=WINDOW):
         "run",
         "wrdata two_tone.data v(if_p)-v(if_n) v(rf_in) v(xtop.gate)"
         f" v(xtop.out_p)-v(xtop.tail)-{switch_p}[vdsat] v(xtop.out_n)-v(xtop.tail)-{switch_n}[vdsat]"
-        f" v(xtop.tail)-v(xtop.src)-{gm}[vdsat] i(Vdd) v(xtop.out_p) v(xtop.out_n)",
+        f" v(xtop.tail)-v(xtop.src)-{gm}[vdsat] i(Vdd) v(xtop.out_p) v(xtop.out_n) v(xtop.gp) v(xtop.gn)",
         ".endc",
     ])
+
+
+def lowest_crossing(first, second):
+    """Lowest level at which two waveforms cross, interpolated between samples."""
+    difference = np.asarray(first) - np.asarray(second)
+    where = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
+    if where.size == 0:
+        raise ValueError("the two waveforms never cross")
+    share = difference[where] / (difference[where] - difference[where + 1])
+    return float(np.min(first[where] + share * (first[where + 1] - first[where])))
 
 
 @dataclass
@@ -267,6 +277,7 @@ class TwoTone:
     switch_margin_v: float
     gm_margin_v: float
     supply_ma: float
+    lo_crossing_v: float = float("nan")
     levels: dict = field(default_factory=dict)
 
 
@@ -277,7 +288,8 @@ def two_tone(header_text, cells, folder, seed, code, tone_dbm=-25.0, name="two_t
                       f"two-tone seed {seed} code {code}", top)
     run_folder = Path(folder) / name
     ngspice.run(deck, run_folder, name, minutes=60)
-    time, (output, pin, gate, switch_p, switch_n, gm, supply, out_p, out_n) = spectrum.read_wrdata(run_folder / "two_tone.data", 9)
+    time, (output, pin, gate, switch_p, switch_n, gm, supply, out_p, out_n, gp, gn) = spectrum.read_wrdata(
+        run_folder / "two_tone.data", 11)
     intermediate = [tone - LO for tone in tones]
     first, second, im2 = spectrum.two_tone(time, output, SETTLE, window, *intermediate, max_step=STEP)
     pins = spectrum.phasors(time, pin, SETTLE, window, tones, max_step=STEP)
@@ -293,5 +305,6 @@ def two_tone(header_text, cells, folder, seed, code, tone_dbm=-25.0, name="two_t
         switch_margin_v=float(min(np.min(switch_p[inside]), np.min(switch_n[inside]))),
         gm_margin_v=float(np.min(gm[inside])),
         supply_ma=float(-np.mean(supply[inside]) * 1e3),
+        lo_crossing_v=lowest_crossing(gp[inside], gn[inside]),
         levels=levels,
     )
