@@ -6,7 +6,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -61,6 +61,10 @@ stability-no-miller:
 # each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md
 crossings: deps layout
 	$(PYTHON) -m tidmix.crossings --jobs 5
+
+# IM2 phase at the IIP2 seed against the beat, with the products that need no mismatch taken off
+im2-phase: deps layout
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.memory --beats 1,5,10,20,40 --jobs 4
 
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
 split: deps layout

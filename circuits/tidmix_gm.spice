@@ -39,8 +39,9 @@ xcb1 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcb2 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcb3 rfg gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* C_ex, 0.47 pF, most of the input capacitance, sets the real part with Ls
-xcex gate src sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+* C_ex, 0.6 pF, most of the input capacitance, sets the real part with Ls
+* The input Q is held near 2, so the MIM corner moves the input peak less than the band is wide.
+xcex gate src sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * R_B, about 5 kohm at the generator's 1.41 um width
 xrb vb gate vss sky130_fd_pr__res_high_po w=1.41 l=20.2

@@ -13,12 +13,12 @@ xrln3 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=16.35 $ 1k unit
 xrln4 vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=16.35 $ 1k unit
 
 * C_L
-xclp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ ~100 fF, LO ripple vs droop
-xcln out_n vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ ~100 fF
+xclp out_p vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~75 fF, LO ripple vs droop
+xcln out_n vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~75 fF
 
-* R_f, two 140 ohm units per side
-xrfp1 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.2 $ 70 ohm pair, pole >2 GHz with 1 pF
-xrfp2 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=1.2
-xrfn1 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
-xrfn2 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+* R_f, two 95 ohm units per side
+xrfp1 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=0.8 $ 47 ohm pair, pole >3 GHz with 1 pF
+xrfp2 out_p if_p vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrfn1 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrfn2 out_n if_n vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 .ends tidmix_load

@@ -5,9 +5,9 @@
 xbias vdd vss vb_gm vb_sq vb_bleed tidmix_bias
 
 * transconductor and its coils
-xlg rf_in rfg tidmix_coil l=6.3n $ puts the pin-to-current peak at 2.44 GHz, flat over 2.40 to 2.48
+xlg rf_in rfg tidmix_coil l=4.5n $ input peak near 2.5 GHz, rising RF tilt against the IF roll-off
 xgm rfg gate src tail vb_gm vss tidmix_gm
-xls src vss tidmix_coil l=1.2n $ gm Ls / Cgs sets the 50 ohm real part
+xls src vss tidmix_coil l=1.6n $ gm Ls / Cin sets the 50 ohm real part
 
 * LO buffers and switching pair
 xlobuf vdd vss lo_p lo_n gp gn tidmix_lobuf

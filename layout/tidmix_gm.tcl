@@ -11,7 +11,7 @@ set dummy_x 8.4
 set link_x1 7.58
 set link_x2 7.84
 set rb_l 20.2
-set cex_side 15.1
+set cex_side 17
 
 # C_B, C_ex and R_B centres, picked from the generated cells' extents. The gate head of R_B
 # sits l / 2 + 1 um from its centre, under the right gate link.

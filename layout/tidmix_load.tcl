@@ -4,9 +4,9 @@
 set rl_w 5.73
 set rl_l 16.35
 set rf_w 5.73
-set rf_l 1.2
-set cl_w 7
-set cl_l 7
+set rf_l 0.8
+set cl_w 6
+set cl_l 6
 
 # res_high_po spacing inside one generated row
 set res_gap 0.48

@@ -4,8 +4,13 @@
 
 A memoryless chain gives the same phase for IM2 / (g2 conj(g1)) at every beat, where g1 and g2 are
 the gate phasors of the two tones, once the load's own phase at the beat is taken out. The lower
-tone stays at LO + 60 MHz and the upper one moves with the beat. Variants are diagnostic copies of
-tidmix_top with one bias node held by a large capacitor; they are never part of the product.
+tone stays at LO + 60 MHz and the upper one moves with the beat.
+
+Odd-order products of the two tones can land on the beat: with the tones at LO + 60 and LO + 80 MHz
+the fifth-order product 3 f1 - 2 f2 sits at LO + 20 MHz and comes down on the 20 MHz bin with the
+full conversion gain, mismatch or not. Each beat is therefore also run without mismatch, and that
+record's output at the beat, turned to the seed run's gate phases, is taken off to leave the IM2
+that mismatch makes. Variants are diagnostic copies of tidmix_top; they are never part of the product.
 """
 
 import argparse
@@ -75,13 +80,27 @@ def load_phase(header_text, cells, folder, beat):
 
 
 def measure(header_text, cells, folder, seed, variant, beat):
+    """The seed run's output at the beat per gate product, and the same without mismatch."""
     tones = (chain.LO + LOW_IF, chain.LO + LOW_IF + beat)
-    name = f"{variant}_{beat / 1e6:g}mhz"
     top = variant_top(variant, Path(folder) / "tops")
-    result = chain.two_tone(header_text, cells, folder, seed, 0, name=name, tones=tones, window=window_for(beat), top=top)
-    g1, g2 = result.gate
-    ratio = result.im2 / (g2 * g1.conjugate())
-    return variant, beat, result, ratio
+    ratios = []
+    for sample in (seed, 0):
+        name = f"{variant}_{beat / 1e6:g}mhz_seed{sample}"
+        result = chain.two_tone(header_text, cells, folder, sample, 0, name=name, tones=tones, window=window_for(beat), top=top)
+        g1, g2 = result.gate
+        ratios.append(result.im2 / (g2 * g1.conjugate()))
+        if sample == seed:
+            seeded = result
+    return variant, beat, seeded, ratios[0], ratios[1]
+
+
+def phase_spread(phases):
+    """Largest difference between any two phases in degrees, wrapped to the shorter way round."""
+    spread = 0.0
+    for first in phases:
+        for second in phases:
+            spread = max(spread, abs((first - second + 180) % 360 - 180))
+    return spread
 
 
 def main(argv):
@@ -105,11 +124,18 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         results = list(pool.map(lambda item: measure(header_text, cells, folder, seed, *item), work))
 
-    for variant, beat, result, ratio in results:
-        phase = math.degrees(cmath.phase(ratio)) - loads[beat]
-        print(f"{variant} beat {beat / 1e6:g} MHz: im2 {abs(result.im2) * 1e6:.3f} uV, "
-              f"im2 per gate product {abs(ratio):.4f} /V, phase {phase:+.2f} deg (load {loads[beat]:+.2f} deg), "
+    phases = {}
+    for variant, beat, result, seeded, unmatched in results:
+        raw = math.degrees(cmath.phase(seeded)) - loads[beat]
+        mismatch = seeded - unmatched
+        phase = math.degrees(cmath.phase(mismatch)) - loads[beat]
+        phases.setdefault(variant, []).append(phase)
+        print(f"{variant} beat {beat / 1e6:g} MHz: output at the beat {abs(result.im2) * 1e6:.3f} uV "
+              f"({abs(seeded):.5f} /V at {raw:+.2f} deg), without mismatch {abs(unmatched):.5f} /V, "
+              f"IM2 from mismatch {abs(mismatch):.5f} /V at {phase:+.2f} deg (load {loads[beat]:+.2f} deg), "
               f"iip2 {result.iip2_dbm:.2f} dBm, gain {result.gain_db:.2f} dB")
+    for variant, values in phases.items():
+        print(f"{variant}_phase_spread_deg = {phase_spread(values):.2f}")
 
 
 if __name__ == "__main__":

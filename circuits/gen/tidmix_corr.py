@@ -25,15 +25,6 @@ def mos(name, d, g, s, b, model, w, l, note=""):
     return line + (f" ; {note}" if note else "")
 
 
-def res_length(units):
-    # The kit trims 0.023 um more off a 0.35 um wide resistor than off wider
-    # ones, so the unit resistor is lengthened to keep its parasitic
-    # capacitance, and the segment weight, exactly one unit.
-    if units > 1:
-        return RES_L
-    return round((RES_W - 0.001) / (RES_W - 0.024) * (RES_L + 2.08) - 2.08, 2)
-
-
 def nand(name, out, a, b, lines):
     mid = f"{name}_mid"
     note = "static, minimum size"
@@ -68,9 +59,12 @@ def main():
         for i in range(units):
             lines.append(f"XCC{k}_{i} gate {node} sky130_fd_pr__cap_mim_m3_1"
                          f" w={CAP_SIDE:g} l={CAP_SIDE:g} ; unit coupling, sets attenuation")
-        lines.append(f"XRB{k} vb_sq {node} vss sky130_fd_pr__res_high_po"
-                     f" w={RES_W * units:g} l={res_length(units):g}"
-                     " ; width scaled, same RC in every segment")
+        # The bias resistor is made of identical 0.35 um units in parallel, like the squarers and
+        # capacitors, so its resistance and body capacitance scale exactly with the segment. Wider
+        # bodies would need widths that the kit has no layout generator for.
+        for i in range(units):
+            lines.append(f"XRB{k}_{i} vb_sq {node} vss sky130_fd_pr__res_high_po"
+                         f" w={RES_W:g} l={RES_L:g} ; unit bias resistor")
         for side in "ab":
             for i in range(units):
                 lines.append(mos(f"M{side.upper()}{k}_{i}", f"drain_{side}{k}", node, "vss", "vss",
@@ -82,9 +76,6 @@ def main():
             lines.append(mos(f"MC{side.upper()}{k}_dump", "vdd", f"en_{side}{k}_b",
                              f"drain_{side}{k}", "vss", NFET, width, CASCODE_L,
                              "scaled with segment, equal drain voltage"))
-        lines.append(f"C{k}_gate_wire {node} vss {0.8 * units:g}f ; estimated wire load")
-        lines.append(f"C{k}_drain_a_wire drain_a{k} vss 1f ; estimated wire load")
-        lines.append(f"C{k}_drain_b_wire drain_b{k} vss 1f ; estimated wire load")
 
     lines += ["", "* trim decode, static and minimum size"]
     logic = []
@@ -95,9 +86,6 @@ def main():
         nand(f"nand_b{k}", f"en_b{k}_b", f"trim{k}", "trim5", logic)
         inverter(f"inv_b{k}", f"en_b{k}", f"en_b{k}_b", logic)
     lines += logic
-    for k in range(SEGMENTS):
-        for net in (f"en_a{k}", f"en_a{k}_b", f"en_b{k}", f"en_b{k}_b"):
-            lines.append(f"C_{net}_wire {net} vss 2f ; estimated wire load")
 
     lines += ["", ".ends tidmix_corr", ""]
     target = pathlib.Path(__file__).resolve().parents[1] / "tidmix_corr.spice"

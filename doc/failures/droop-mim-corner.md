@@ -1,0 +1,9 @@
+# Droop at ss_cold from the MIM corner
+
+The droop row missed at ss_cold after the first attempt (Lg cut from 7 to 6.3 nH): 0.87 dB in the CI run of the first cut, against 0.5 dB. C_ex and C_B are MIM capacitors and make most of the input capacitance, and the kit moves MIM by about 11 % between its low and high corners (2.0 fF/um² typical, 2.23 at high, 1.78 at low). So the input peak moved from 2.44 GHz at tt to 2.32 GHz at ss_cold and 2.56 GHz at ff_hot, and at ss_cold its 0.50 dB of RF tilt added to the load's roll-off. Drawing the transconductor made it worse: the extracted gate carries about 70 fF more, and `make split` put the tt peak at 2.34 GHz with 0.44 dB of tilt (0.84 dB at ss_cold).
+
+The second attempt moved the peak above the band, so that a rising RF response offsets the IF roll-off at every corner, with Lg at 5.8 nH on the schematic transconductor and R_f cut from 70 to 47 ohm. `signoff sim signoff/tidmix.toml droop` on a copy (schematic transconductor, extracted LO buffer, switch and load) gave 0.22 dB at ss_cold and 0.23 dB at ff_hot, where the gain rises by that much. It met the row, but S11 at ff_hot read -9.6 dB, short of the -10 dB that the plan keeps at the worst corner, because the peak sat near 2.66 GHz there.
+
+The third attempt lowers the input Q, so the same MIM shift moves the response less. C_ex goes from 15.1 to 17 um square (about 0.6 pF), Ls from 1.2 to 1.6 nH to keep the real part near 50 ohm, and Lg to 4.5 nH, which puts the peak near 2.5 GHz at tt. C_L goes from 7 to 6 um square and R_f stays at 47 ohm, which brings the load's own droop at ss_cold from 0.160 to 0.145 dB. The cost is about 1.5 dB of gain. `signoff sim signoff/tidmix.toml droop` on a copy with the transconductor, LO buffer, switch and load extracted gave 0.055 dB at tt, 0.191 dB at ss_cold and 0.073 dB at ff_hot, with 14.1, 15.2 and 12.6 dB of gain at 1 MHz. `make split` on the same circuit gives S11 of -12.3, -13.6 and -10.6 dB at 2.4 GHz.
+
+The lower gate swing also lowers the fifth-order product that lands on the IIP2 bench's 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"): without mismatch it fell from 7.7 to 3.4 uV at -25 dBm per tone (schematic, tt).
