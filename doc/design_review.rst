@@ -40,10 +40,10 @@ Where nothing covers a finding yet, the table says so.
      - Two output poles and a 2.40 GHz input resonance give 0.8 to 1.1 dB of droop at ss_cold.
      - serious
      - One dominant pole at 700 MHz or above, R_f pole above 2 GHz, input resonance near 2.44 GHz.
-     - The droop row at every corner. It misses at ss_cold (0.87 dB in the CI run), where the input
-       peak follows the MIM corner, and stands in signoff/pending. ``make split`` (AC runs on the
-       schematic) gives the input tilt and the load's roll-off at each corner; the load pole is near
-       470 MHz at tt.
+     - The droop row at every corner, on the extracted core. The first cut missed at ss_cold
+       (0.87 dB), where the input peak follows the MIM corner. The third attempt (lower input Q, peak
+       near 2.5 GHz, R_f at 47 ohm) meets it; the failure note "Droop at ss_cold from the MIM corner"
+       keeps all three. The split bench gives the input tilt and the load's roll-off at each corner.
    * - R5
      - A constant-gm copy leaves M_gm at 0.13 V overdrive at ss_cold and loses untrimmed IIP2.
      - serious
@@ -104,7 +104,8 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Run chain gain and S11 at all three corners with the extracted subcircuits of the five drawn blocks
        inside tidmix_top, failing if one is missing, and label the figures as extracted.
-     - Not built yet: no block is drawn. Listed in signoff/pending as extracted_gain_s11.
+     - The five core blocks are drawn, and signoff/tidmix.toml names their layouts, so the gain and S11
+       rows (and every other row) run on the extracted core at every corner.
    * - C2
      - The start-up row compares the current 2 us after the ramp with its own final value, so a bias that
        never starts reads 0 % error.
@@ -116,3 +117,75 @@ Where nothing covers a finding yet, the table says so.
        ``signoff sim signoff/tidmix.toml startup --corner tt`` on a copy with that patch (schematic),
        M_gm carried 33 pA at 12 us and the bench printed 100 %. The bias started by itself only after
        13 us.
+   * - V1
+     - The bias's threshold loop had no stability row, so a change of its devices or of the Miller
+       capacitor could leave it ringing at a corner with every row green.
+     - serious
+     - The stability bench opens the loop for AC at the gate of xvt_source (pvt is a diode node, so a
+       series source there reads the loop gain), in its own copy of the bias inside the whole
+       tidmix_top, and confirms the margin with a current step into vt on the unbroken loop.
+     - The stability row at every corner (tidmix/stability.py, tests/test_stability.py). ``make
+       stability-no-miller`` runs the bench on a copy whose Miller capacitor is taken out: at tt it
+       read -65.5 degrees at 689 MHz and 288 % step overshoot, against 89.3 degrees at 12.1 MHz and no
+       overshoot with the capacitor (schematic).
+   * - V2
+     - The trim left a residual at right angles to the array at tt and the IIP2 seed, and stopped near
+       +55.4 dBm whatever the code.
+     - serious
+     - Diagnosed as the fifth-order product 3 f1 - 2 f2 of the bench tones, which lands on the 20 MHz
+       bin with no mismatch; the IM2 that mismatch makes has no memory. The lower input Q of the
+       third droop attempt lowers the product by 7 dB.
+     - The failure note "Fifth-order product in the IM2 bin" with its runs; ``make im2-phase`` for the
+       phase against the beat; the iip2_trim bench at tt.
+   * - V3
+     - The droop at ss_cold had one recorded attempt.
+     - serious
+     - Two more attempts, at the cause (the MIM corner moves the input peak).
+     - The droop row, and the failure note "Droop at ss_cold from the MIM corner".
+   * - V4
+     - CI would pass 30 minutes once the extracted core runs, with 6 of each IIP2 bench's 10 minutes in
+       DC offset sweeps that fell back to gmin stepping.
+     - moderate
+     - The buffer trips come from one slow transient ramp per seed (about 4 s against 12 s).
+     - The measured run times in the README. The droop keeps its 1.1 us record, because a coherent
+       1 MHz bin needs a whole 1 us window and a least-squares fit over half a cycle moved the 1 MHz
+       gain by 0.19 dB on the same record (droop at tt, schematic).
+   * - V5
+     - The noise estimate left out the load, whose noise lies at IF.
+     - minor
+     - The noise bench adds the load's differential noise at 40 MHz, referred to the pin through the
+       conversion gain that the same deck measures, with both sidebands of the source.
+     - The nf stretch row (benches/noise.sp, tests/test_post.py).
+   * - V6
+     - A fresh machine needed a third set-up command.
+     - minor
+     - ``make deps``, a prerequisite of every target that simulates, installs ngspice and the Python
+       packages where they are missing.
+     - .ci/run, which calls ``make check``.
+   * - W1
+     - A trim code chosen at the close-spaced beat fails the row at 20 MHz.
+     - serious
+     - The row's code is chosen at the bench's 20 MHz beat.
+     - Not covered yet: the model that chooses the code is not built. The trim bench still fits the code
+       on the transistors at 20 MHz.
+   * - W2
+     - The trim gains a fixed amount, so a poorer seed or a re-dealt sample trims below +50 dBm.
+     - serious
+     - The floor that held the trim is lowered at its source (V2); the load is drawn A B B A A B B A;
+       the IIP2 rows run on the extracted core and pick their seed afresh from it.
+     - The iip2_trimmed row on the extracted core; ``make iip2-schematic`` gives the schematic figures.
+   * - W3
+     - A voltage break at the Miller node reads a false margin.
+     - serious
+     - The loop is opened at the gate of xvt_source, never at sense.
+     - tests/test_stability.py checks that the copy opens only that gate; the stability row.
+   * - W4
+     - b2(f) cannot be fitted from two beats above its corner.
+     - moderate
+     - Three beats, one below the corner, with a check beat.
+     - Not covered yet: the model is not built. The diagnosis of V2 shows no memory in the IM2 itself.
+   * - W5
+     - The CPU budget did not close on a 2-core machine.
+     - serious
+     - Offsets from a transient ramp, faults on short benches, the whole run measured.
+     - The measured run times in the README.

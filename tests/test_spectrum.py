@@ -92,25 +92,3 @@ def test_wrdata_file_with_a_broken_line_fails(tmp_path):
     with pytest.raises(spectrum.RecordError):
         spectrum.read_wrdata(path, 1)
 
-
-def test_fit_recovers_tones_in_a_window_of_half_a_cycle():
-    time = np.linspace(0, 700e-9, 350001)
-    tones = {1e6: 0.8 * np.exp(0.3j), 20e6: 0.7 * np.exp(-1.1j), 80e6: 0.65 * np.exp(2.0j)}
-    signal = 0.2 + 3e4 * time + 0.05 * np.cos(2 * np.pi * 2.4e9 * time)
-    for frequency, phasor in tones.items():
-        signal = signal + abs(phasor) * np.cos(2 * np.pi * frequency * (time - 100e-9) + np.angle(phasor))
-    found = spectrum.fitted_phasors(time, signal, 100e-9, 500e-9, list(tones), nuisance=[2.4e9], max_step=2e-9)
-    for value, (frequency, phasor) in zip(found, tones.items()):
-        assert abs(value - phasor) < 1e-4 * abs(phasor), frequency
-
-
-def test_fit_refuses_a_window_under_half_a_cycle():
-    time = np.linspace(0, 700e-9, 3501)
-    with pytest.raises(ValueError):
-        spectrum.fitted_phasors(time, np.cos(2 * np.pi * 1e6 * time), 100e-9, 300e-9, [1e6], max_step=2e-9)
-
-
-def test_fit_refuses_a_truncated_record():
-    time = np.linspace(0, 400e-9, 2001)
-    with pytest.raises(spectrum.RecordError):
-        spectrum.fitted_phasors(time, np.cos(2 * np.pi * 1e6 * time), 100e-9, 500e-9, [1e6], max_step=2e-9)

@@ -72,31 +72,6 @@ def phasors(time, values, start, window, frequencies, max_step=2e-12):
     return np.array(result)
 
 
-def fitted_phasors(time, values, start, window, frequencies, nuisance=(), max_step=2e-12):
-    """Complex amplitudes at the given frequencies from a least-squares fit over the window.
-
-    The window need not hold whole cycles: the fit takes a constant, a linear drift, every
-    frequency asked for and every nuisance frequency (LO leakage, for example) together. The phase
-    reference is a cosine at the window start, as in phasors().
-    """
-    time, values = check_record(time, values, start, window, max_step)
-    every = list(frequencies) + list(nuisance)
-    if len(set(every)) != len(every) or any(frequency <= 0 for frequency in every):
-        raise ValueError("frequencies must be positive and distinct")
-    if min(frequencies) * window < 0.5:
-        raise ValueError(f"a {window:g} s window holds under half a cycle of {min(frequencies):g} Hz")
-    points = int(round(window / (max_step / 4)))
-    grid = window * np.arange(points) / points
-    samples = CubicSpline(time, values)(start + grid)
-    columns = [np.ones(points), grid / window - 0.5]
-    for frequency in every:
-        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
-    basis = np.column_stack(columns)
-    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    pairs = solution[2:].reshape(-1, 2)
-    return np.array([pairs[k, 0] - 1j * pairs[k, 1] for k in range(len(frequencies))])
-
-
 def db(value):
     return 20 * math.log10(abs(value))
 
