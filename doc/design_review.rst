@@ -146,7 +146,9 @@ Where nothing covers a finding yet, the table says so.
      - CI would pass 30 minutes once the extracted core runs, with 6 of each IIP2 bench's 10 minutes in
        DC offset sweeps that fell back to gmin stepping.
      - moderate
-     - The buffer trips come from one slow transient ramp per seed (about 4 s against 12 s).
+     - The buffer trips come from one slow transient ramp per seed (about 4 s against 12 s on the
+       schematic). On the extracted core a ramp takes about 12 s again, so the IIP2 benches stay at
+       10 minutes, and the whole CI run took 100 CPU minutes and 21 minutes on 8 cores.
      - The measured run times in the README. The droop keeps its 1.1 us record, because a coherent
        1 MHz bin needs a whole 1 us window and a least-squares fit over half a cycle moved the 1 MHz
        gain by 0.19 dB on the same record (droop at tt, schematic).

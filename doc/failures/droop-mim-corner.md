@@ -7,3 +7,5 @@ The second attempt moved the peak above the band, so that a rising RF response o
 The third attempt lowers the input Q, so the same MIM shift moves the response less. C_ex goes from 15.1 to 17 um square (about 0.6 pF), Ls from 1.2 to 1.6 nH to keep the real part near 50 ohm, and Lg to 4.5 nH, which puts the peak near 2.5 GHz at tt. C_L goes from 7 to 6 um square and R_f stays at 47 ohm, which brings the load's own droop at ss_cold from 0.160 to 0.145 dB. The cost is about 1.5 dB of gain. `signoff sim signoff/tidmix.toml droop` on a copy with the transconductor, LO buffer, switch and load extracted gave 0.055 dB at tt, 0.191 dB at ss_cold and 0.073 dB at ff_hot, with 14.1, 15.2 and 12.6 dB of gain at 1 MHz. `make split` on the same circuit gives S11 of -12.3, -13.6 and -10.6 dB at 2.4 GHz.
 
 The lower gate swing also lowers the fifth-order product that lands on the IIP2 bench's 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"): without mismatch it fell from 7.7 to 3.4 uV at -25 dBm per tone (schematic, tt).
+
+Most of that margin went once the whole core was drawn. In the CI run of commit d47f866, with all five core blocks extracted, the droop read 0.21 dB at tt, 0.46 dB at ss_cold and 0.09 dB at ff_hot. `make split CORNER=ss_cold` on the same circuit puts the input peak at 2.34 GHz with 0.30 dB of RF tilt and the load at 0.146 dB. Between those runs the correction array was drawn and R_B moved to the generator's 1.41 um width, and we have not run them apart. The row is met with 0.04 dB to spare at ss_cold.
