@@ -71,6 +71,8 @@ The droop is met with little margin at ss_cold. `make split CORNER=ss_cold` on t
 
 The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck. Extraction renumbers the devices, so each IIP2 bench finds it afresh: in the extracted deck it is seed 2, with 0.37 ps of LO-buffer skew at tt (seed 14 in the schematic deck). At that sample the IM2 that mismatch makes at tt is small, about 2 uV against the 3.85 uV that the same extracted deck gives with no mismatch at all (a diagnostic run at tt, not part of CI). So the untrimmed figure at tt is already +67.2 dBm, the residual is less than half of the smallest trim step, and the trim bench keeps code 0. At ss_cold the same sample gives +49.8 dBm. The IM2 without mismatch is mostly the fifth-order product 3 f1 - 2 f2, which the bench's tones put exactly on the 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"). It sets a floor of about +60 dBm on the extracted core at tt, which no code can trim.
 
+On the schematic transistors, which the specification names for the IIP2 rows, `make iip2-schematic` (run on 2026-12-25 with the circuits of commit d47f866) picks seed 14, with 0.33 ps of LO-buffer skew at tt. It reads an untrimmed IIP2 of +50.2 dBm at tt, +42.1 dBm at ss_cold and +55.8 dBm at ff_hot, and a trimmed IIP2 of +60.4 dBm at tt with code -2, where the fit predicted a residual of 28.5 % of the untrimmed IM2 and missed the trimmed run by 4.5 %. `make im2-phase` on the same circuit shows the IM2 that mismatch makes at that seed flat within 2.5 degrees and 4 % from 1 to 40 MHz of beat (see the failure note "Fifth-order product in the IM2 bin").
+
 The trim code still comes from a fit on the transistors (the chain's code-0 IM2 phasor and each bit's weight from tidmix_corr alone), not from the model that the specification names, so the trimmed row stays open in signoff/pending. The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz, with the load's noise at 40 MHz IF referred through the conversion gain that the same deck measures. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window: 0.34 and 0.42 V at tt, 0.37 and 0.29 V at ss_cold, and 0.31 and 0.53 V at ff_hot, against the plan's 0.1 V.
 
 ## Crossings
