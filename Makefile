@@ -6,9 +6,11 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow clean
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
@@ -69,6 +71,14 @@ im2-phase: deps layout
 # droop split into the input's RF tilt and the load's IF roll-off, from AC runs
 split: deps layout
 	signoff sim $(CONFIG) split --corner $(CORNER)
+
+# the trim register's testbenches and synthesis check
+logic:
+	$(PYTHON) -m tidmix.logic
+
+# the trim register through the kit's OpenROAD flow, with its violations and slack
+flow:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m tidmix.flow
 
 netlists:
 	$(PYTHON) circuits/gen/tidmix_switch.py
