@@ -6,7 +6,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves clean
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -63,6 +63,11 @@ stability-no-miller:
 # each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md
 crossings: deps layout
 	$(PYTHON) -m tidmix.crossings --jobs 5
+
+# S11 against frequency and gain against IF at the three corners, drawn into doc/plots
+curves: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m tidmix.curves --jobs 3
 
 # IM2 phase at the IIP2 seed against the beat, with the products that need no mismatch taken off
 im2-phase: deps layout
