@@ -1,9 +1,11 @@
 """The datasheet's swept curves of the transistor chain, drawn into doc/plots.
 
     python3 -m tidmix.curves [--jobs N]
+    python3 -m tidmix.curves offset        (the command bench behind the output offset)
 
-S11 against frequency and conversion gain against IF, at the three sign-off corners with the drawn
-blocks extracted, each from a fresh `signoff sim curves/tidmix_curves.toml` run.
+S11 against frequency, conversion gain against IF and the differential output offset that the
+correction's steered DC current gives, at the three sign-off corners with the drawn blocks
+extracted, each from a fresh `signoff sim curves/tidmix_curves.toml` run.
 """
 
 import argparse
@@ -12,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import post, spectrum
+from . import benches, chain, ngspice, post, spectrum
 from .chain import ROOT
 
 CONFIG = "curves/tidmix_curves.toml"
@@ -53,6 +55,35 @@ def gain_curves(folder):
     return curves
 
 
+def offset():
+    """Differential DC output at codes 0, +31 and -31, no mismatch, -50 dBm tones."""
+    text, cells, folder, vdd = benches.setting()
+    levels = {}
+    for code in (0, 31, -31):
+        result = chain.two_tone(text, cells, folder, 0, code, tone_dbm=-50.0, name=f"code{code:+d}")
+        levels[code] = result.levels["out_p"] - result.levels["out_n"]
+    print(f"offset_code0_mv = {levels[0] * 1e3:.4f}")
+    print(f"offset_plus31_mv = {(levels[31] - levels[0]) * 1e3:.4f}")
+    print(f"offset_minus31_mv = {(levels[-31] - levels[0]) * 1e3:.4f}")
+
+
+def offsets(jobs):
+    """{corner: {figure: value}} from the offset bench's printed lines."""
+    done = subprocess.run(["signoff", "sim", CONFIG, "offset", "-j", str(jobs)], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        sys.exit(f"error: signoff sim offset exited with {done.returncode}\n{done.stdout}{done.stderr}")
+    found = {}
+    for line in done.stdout.splitlines():
+        head, _, items = line.partition(": ")
+        words = head.split()
+        if len(words) == 2 and words[0] == "offset" and words[1] in CORNERS:
+            found[words[1]] = {name: float(value) for name, value in (item.split("=") for item in items.split(", "))}
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        sys.exit(f"error: the offset bench printed no figures at {', '.join(missing)}")
+    return found
+
+
 def plot(curves, path, xlabel, ylabel, scale, limit=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -75,11 +106,19 @@ def plot(curves, path, xlabel, ylabel, scale, limit=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tidmix.curves")
+    parser.add_argument("command", nargs="?", choices=["all", "offset"], default="all")
     parser.add_argument("--jobs", type=int, default=3)
     options = parser.parse_args(argv)
+    if options.command == "offset":
+        try:
+            offset()
+        except (ngspice.SimulationError, spectrum.RecordError, ValueError, KeyError) as error:
+            sys.exit(f"error: {type(error).__name__}: {error}")
+        return
 
     s11 = s11_curves(simulate("s11_sweep", options.jobs))
     gain = gain_curves(simulate("gain_if", options.jobs))
+    offset_mv = offsets(options.jobs)
     plot(s11, PLOTS / "s11.png", "frequency, GHz", "S11, dB", 1e9, limit=-8)
     plot(gain, PLOTS / "gain_if.png", "IF, MHz", "conversion gain, dB", 1e6)
 
@@ -100,6 +139,18 @@ def main(argv=None):
         at_2g4 = float(np.interp(2.4e9, frequency, s11_db))
         gains = " | ".join(f"{value:.2f}" for value in gain[corner][1])
         lines.append(f"| {corner} | {at_2g4:.2f} | {s11_db[band].max():.2f} | {gains} |")
+    lines += [
+        "",
+        "The correction steers each segment's DC current to its output or to vdd, so a code shifts the "
+        "differential DC output. The offset bench runs the chain with no mismatch at -50 dBm per tone.",
+        "",
+        "| corner | DC output at code 0, mV | shift at code +31, mV | shift at code -31, mV |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        values = offset_mv[corner]
+        lines.append(f"| {corner} | {values['offset_code0_mv']:.3f} | {values['offset_plus31_mv']:.3f} | "
+                     f"{values['offset_minus31_mv']:.3f} |")
     (PLOTS / "curves.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
