@@ -11,8 +11,9 @@ Vrf4 rf_4 rf_5 0 sin(0 2m 2.460g)
 Vrf5 rf_5 0 0 sin(0 2m 2.480g)
 
 .save v(if_p) v(if_n) v(rf_in)
-* a 10 ps cap; a 2 ps cap would double the run for the same droop
-.tran 1p 1.1u 98n 10p
+* A 5 ps cap: at 10 ps the droop read 0.05 dB low at ss_cold against a 2 ps run, and 5 ps costs
+* about the same time.
+.tran 1p 1.1u 98n 5p
 .control
 run
 wrdata droop.data v(if_p)-v(if_n) v(rf_in)

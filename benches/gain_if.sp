@@ -15,8 +15,8 @@ Vrf8 rf_8 rf_9 0 sin(0 2m 2.520g)
 Vrf9 rf_9 0 0 sin(0 2m 2.550g)
 
 .save v(if_p) v(if_n) v(rf_in)
-* the droop deck's 10 ps cap
-.tran 1p 1.1u 98n 10p
+* the droop deck's 5 ps cap
+.tran 1p 1.1u 98n 5p
 .control
 run
 wrdata gain_if.data v(if_p)-v(if_n) v(rf_in)

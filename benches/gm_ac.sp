@@ -12,7 +12,7 @@ xbias vdd vss vb_gm vb_sq vb_bleed tidmix_bias
 * 1 V EMF behind 50 ohm and the gate coil, so s11 = 2 v(rf_in) - 1
 Vrf rf_source 0 dc 0 ac 1
 Rrf rf_source rf_in 50
-xlg rf_in rfg tidmix_coil l=4.5n
+xlg rf_in rfg tidmix_coil l=4.35n
 xgm rfg gate src tail vb_gm vss tidmix_gm
 xls src vss tidmix_coil l=1.6n
 

@@ -5,7 +5,7 @@
 xbias vdd vss vb_gm vb_sq vb_bleed tidmix_bias
 
 * transconductor and its coils
-xlg rf_in rfg tidmix_coil l=4.5n $ input peak near 2.5 GHz, rising RF tilt against the IF roll-off
+xlg rf_in rfg tidmix_coil l=4.35n $ input peak near 2.5 GHz, rising RF tilt against the IF roll-off
 xgm rfg gate src tail vb_gm vss tidmix_gm
 xls src vss tidmix_coil l=1.6n $ gm Ls / Cin sets the 50 ohm real part
 

@@ -18,9 +18,9 @@ from . import ngspice, spectrum
 LO = 2.40e9
 SETTLE = 100e-9
 
-# The droop deck runs 1.1 us at a 10 ps step cap; its error is common to every tone and cancels
-# in the droop (about 0.01 dB against a 2 ps cap over 60 to 80 MHz at tt).
-DROOP_STEP = 10e-12
+# The droop deck runs 1.1 us at a 5 ps step cap, within 0.015 dB of a 2 ps cap in the droop at
+# ss_cold (the 10 ps cap of earlier runs read it 0.05 dB low).
+DROOP_STEP = 5e-12
 
 
 def pin_gain(time, output, pin, intermediate, window, max_step=2e-12):

@@ -8,7 +8,7 @@ Every analog block is transistors, and the five blocks of the core (transconduct
 
 ```
         Lg 4.5 nH (Q 8)           tidmix_gm                     tidmix_switch          tidmix_load
-rf_in ──(coil)── rfg ──C_B 4 pF──┬── gate ── M_gm ── tail ──┬──┬── M_swp ── out_p ──┬── R_L 1k, C_L 75 fF ── R_f 47 ── if_p
+rf_in ──(coil)── rfg ──C_B 4 pF──┬── gate ── M_gm ── tail ──┬──┬── M_swp ── out_p ──┬── R_L 250, C_L 75 fF ── R_f 47 ── if_p
                                  │    │       │              │  └── M_swn ── out_n ──┤                          ── if_n
                  vb_gm ── R_B 5k─┘  C_ex 0.6 pF src ──(coil)─ vss  M_bleed (PMOS)  │
                    │                 └────────┘   Ls 1.6 nH (Q 8)  gp, gn          │
@@ -19,7 +19,7 @@ rf_in ──(coil)── rfg ──C_B 4 pF──┬── gate ── M_gm ─�
                     trim0 .. trim5 ────┘
 ```
 
-The load's 1 kohm is four units of R_L in parallel per side, and R_f is two 95 ohm units in parallel. The input network was retuned for the droop at ss_cold (see the failure note "Droop at ss_cold from the MIM corner"): a lower input Q keeps the MIM corner from moving the input peak across the band.
+R_L is four 1 kohm units in parallel per side (250 ohm), and R_f is two 95 ohm units in parallel. The input network was retuned for the droop at ss_cold (see the failure note "Droop at ss_cold from the MIM corner"): a lower input Q keeps the MIM corner from moving the input peak across the band.
 
 | block | schematic | layout | ports |
 |---|---|---|---|

@@ -9,3 +9,5 @@ The third attempt lowers the input Q, so the same MIM shift moves the response l
 The lower gate swing also lowers the fifth-order product that lands on the IIP2 bench's 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"): without mismatch it fell from 7.7 to 3.4 uV at -25 dBm per tone (schematic, tt).
 
 Most of that margin went once the whole core was drawn. In the CI run of commit d47f866, with all five core blocks extracted, the droop read 0.21 dB at tt, 0.46 dB at ss_cold and 0.09 dB at ff_hot. `make split CORNER=ss_cold` on the same circuit puts the input peak at 2.34 GHz with 0.30 dB of RF tilt and the load at 0.146 dB. Between those runs the correction array was drawn and R_B moved to the generator's 1.41 um width, and we have not run them apart. The row is met with 0.04 dB to spare at ss_cold.
+
+The 10 ps step cap of the droop deck read that figure 0.05 dB low (failure note "Droop bench read 0.05 dB low at its 10 ps step cap"), and at a 5 ps cap the droop at ss_cold was 0.51 dB, a miss. The fourth attempt moves the input peak back up with Lg from 4.5 to 4.35 nH. AC runs of `make split` on a copy for Lg of 4.0, 4.2, 4.3, 4.35 and 4.5 nH traded the RF tilt at ss_cold (-0.05, 0.09, 0.16, 0.19 and 0.30 dB) against S11 at ff_hot (-8.6, -9.3, -9.7, -9.9 and -10.5 dB). We took 4.35 nH, which keeps S11 within 0.2 dB of the plan's -10 dB at ff_hot and leaves about 0.1 dB of droop margin. A 5 ps run at ss_cold on that copy gave a droop of 0.404 dB (15.74 dB at 1 MHz, 15.34 dB at 80 MHz), and the transconductor's own S11 row reads -10.12 dB at ff_hot (`signoff sim signoff/tidmix_gm.toml gm_ac`).
