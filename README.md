@@ -77,7 +77,7 @@ The trim code still comes from a fit on the transistors (the chain's code-0 IM2 
 
 ## Crossings
 
-The corners of the specification are tt, ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot (ff, 1.89 V, 85 C, low passives). doc/crossings.md holds each block's shortest bench at the five crossings that the specification's ranges also allow: ss and ff at 85 C and 1.71 V, ff at -40 C and 1.89 V, and the passives against the transistors (ss with low passives, ff with high). `make crossings` reran it with all five drawn blocks extracted (at commit 25fe36f), and every block works and every row holds there. The least figures are an S11 of -10.4 dB at ss, 85 C and 1.71 V, and a gain of 13.1 dB, a phase margin of 82.8 degrees and an LO crossing of 1.38 V at ss with low passives.
+The corners of the specification are tt, ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot (ff, 1.89 V, 85 C, low passives). doc/crossings.md holds each block's shortest bench at the five crossings that the specification's ranges also allow: ss and ff at 85 C and 1.71 V, ff at -40 C and 1.89 V, and the passives against the transistors (ss with low passives, ff with high). `make crossings` reran it with all five drawn blocks extracted and Lg at 4.35 nH (at commit 19b4fdc), and every block works and every row holds there. The least figures are an S11 of -9.9 dB, a gain of 12.9 dB, a phase margin of 82.8 degrees and an LO crossing of 1.38 V, all at ss with low passives.
 
 ## Running it
 
