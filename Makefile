@@ -6,11 +6,12 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves model model-gain clean
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
+MODEL := build/model/tidmix_model.osdi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
@@ -21,14 +22,15 @@ deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "error: the sign-off command signoff is not installed"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "error: no sky130A kit under $(PDK_ROOT)"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "error: openvaf, which compiles the Verilog-A model, is not installed"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null \
 		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest 2>/dev/null \
 		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages numpy scipy pytest
 
-test: deps
+test: deps $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout
+signoff: deps layout $(MODEL)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole chain at typical: untrimmed IIP2 and gain at the worst seed, small-signal gain and power
@@ -68,6 +70,20 @@ crossings: deps layout
 curves: deps layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m tidmix.curves --jobs 3
+
+# the Verilog-A model, compiled for ngspice's pre_osdi
+$(MODEL): model/tidmix_model.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model's untrimmed IIP2 over the 30 mismatch samples at typical, and the worst of them
+model: deps layout $(MODEL)
+	signoff sim $(CONFIG) model -j 3
+	$(PYTHON) -m tidmix.model summary build/signoff/tidmix.sim.model/spec/model
+
+# the model's conversion gain against the transistors' at every corner
+model-gain: deps layout $(MODEL)
+	signoff sim $(CONFIG) model_gain -j 3
 
 # IM2 phase at the IIP2 seed against the beat, with the products that need no mismatch taken off
 im2-phase: deps layout
