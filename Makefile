@@ -6,7 +6,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves model model-gain clean
+.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves model model-gain beat-fit spectrum iip2-hold datasheet clean
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -84,6 +84,25 @@ model: deps layout $(MODEL)
 # the model's conversion gain against the transistors' at every corner
 model-gain: deps layout $(MODEL)
 	signoff sim $(CONFIG) model_gain -j 3
+
+# IM2 against the beat at the IIP2 seed: b2_0, b2_m and f_m fitted at 5, 20 and 40 MHz, checked at 10 MHz
+beat-fit: deps $(MODEL)
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.trim beat-fit --jobs 3
+
+# the model's close-spaced spectrum from fresh transistor runs, written to doc/spectrum.png and doc/spectrum.md
+spectrum: deps $(MODEL)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	SIGNOFF_CORNER=tt $(PYTHON) -m tidmix.trim spectrum --jobs 3
+
+# the stretch row iip2_trimmed_corners, kept out of CI for its 32 CPU minutes
+iip2-hold: deps layout $(MODEL)
+	signoff sim curves/tidmix_curves.toml iip2_hold --corner ss_cold
+	signoff sim curves/tidmix_curves.toml iip2_hold --corner ff_hot
+
+# the datasheet's results table and model curves, from the last make check
+datasheet: deps $(MODEL)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m tidmix.datasheet
 
 # IM2 phase at the IIP2 seed against the beat, with the products that need no mismatch taken off
 im2-phase: deps layout

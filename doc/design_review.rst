@@ -20,9 +20,10 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Fit the chain's differential IM2 as a complex phasor at code 0 and each bit's weight from the
        array alone, and print the fit error beside the trimmed figure.
-     - The iip2_trim bench prints fit_error_pct and predicted_residual_pct. In the CI run at tt they were
-       6.6 % and 29 %, and the trimmed row read +55.5 dBm. Its code comes from the transistor fit, so
-       iip2_trimmed_model_code stays in signoff/pending until the model chooses the code.
+     - The iip2_trim bench lets the model choose the code from those phasors and prints
+       predicted_residual_pct and model_error_pct beside the trimmed figure. On the schematic at seed 14
+       (``make iip2-schematic``) the model chose code -2 and missed the trimmed chain by 4.4 % of the
+       untrimmed IM2, over the plan's 3 %, and the row read +60.5 dBm.
    * - R2
      - The kit draws mismatch per instance in netlist order, so seed K is a different sample in each deck.
      - serious

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, corr
+from . import chain, model, trim
 from . import header as headers
 from . import ngspice, spectrum
 
@@ -59,21 +59,10 @@ def iip2():
 def iip2_trim():
     text, cells, folder, vdd = setting()
     seed = pick_seed(text, cells, folder, vdd)
-    untrimmed = chain.two_tone(text, cells, folder, seed, 0, name="code0")
-    print(f"untrimmed_iip2_dbm = {untrimmed.iip2_dbm:.3f}")
-    weights = corr.weights(text, cells, folder, untrimmed.gate, vdd, untrimmed.levels)
-    for bit in corr.BITS:
-        for sign in (1, -1):
-            value = weights[sign * bit]
-            print(f"weight {sign * bit:+3d}: {abs(value) * 1e6:.4f} uV at {np.degrees(np.angle(value)):+.2f} deg")
-    plus, minus = corr.additivity_pct(weights)
-    print(f"additivity_pct = {max(plus, minus):.3f}")
-    code, predicted = corr.best_code(untrimmed.im2, weights)
-    trimmed = chain.two_tone(text, cells, folder, seed, code, name="trimmed")
-    error = abs(trimmed.im2 - predicted) / abs(untrimmed.im2)
-    print(f"code = {code}")
-    print(f"predicted_residual_pct = {100 * abs(predicted) / abs(untrimmed.im2):.3f}")
-    print(f"fit_error_pct = {100 * error:.3f}")
+    choice = trim.choose(text, cells, folder, seed, vdd)
+    trim.report_choice(choice)
+    trimmed = trim.trimmed_run(text, cells, folder, seed, choice)
+    trim.report_trimmed(choice, trimmed)
     report(trimmed)
 
 
@@ -121,7 +110,7 @@ def main(argv):
         sys.exit(f"usage: python3 -m tidmix.benches {'|'.join(commands)}")
     try:
         commands[argv[1]]()
-    except (ngspice.SimulationError, spectrum.RecordError, headers.HeaderError, KeyError, ValueError) as error:
+    except (ngspice.SimulationError, spectrum.RecordError, headers.HeaderError, model.ModelError, KeyError, ValueError) as error:
         sys.exit(f"error: {type(error).__name__}: {error}")
 
 

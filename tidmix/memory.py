@@ -71,12 +71,17 @@ def variant_top(name, folder):
     return path
 
 
+def load_transimpedance(header_text, cells, folder, beat):
+    """The load's differential transimpedance at the beat, for equal and opposite currents."""
+    analysis = f"ac lin 1 {beat:g} {beat:g}\nlet z_real = real(v(if_p)-v(if_n))\nlet z_imag = imag(v(if_p)-v(if_n))\nprint z_real z_imag"
+    deck = corr.LOAD_DECK.format(title="load transimpedance", header=header_text, cells=cells, p=1, n=-1, analysis=analysis)
+    found = ngspice.values(ngspice.run(deck, folder, f"load_{beat / 1e6:g}mhz"))
+    return complex(found["z_real"], found["z_imag"])
+
+
 def load_phase(header_text, cells, folder, beat):
     """Phase of the load's differential transimpedance at the beat, in degrees."""
-    analysis = f"ac lin 1 {beat:g} {beat:g}\nlet z_real = real(v(if_p)-v(if_n))\nlet z_imag = imag(v(if_p)-v(if_n))\nprint z_real z_imag"
-    deck = corr.LOAD_DECK.format(title="load phase", header=header_text, cells=cells, p=1, n=-1, analysis=analysis)
-    found = ngspice.values(ngspice.run(deck, folder, f"load_{beat / 1e6:g}mhz"))
-    return math.degrees(math.atan2(found["z_imag"], found["z_real"]))
+    return math.degrees(cmath.phase(load_transimpedance(header_text, cells, folder, beat)))
 
 
 def measure(header_text, cells, folder, seed, variant, beat):
