@@ -40,7 +40,7 @@ def test_samples_need_all_thirty(tmp_path):
         folder = tmp_path / "spec" / "model" / f"tt_sample_{seed}"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(
-            f"seed = {seed}\niip2_untrimmed_dbm = 40\nb2_0 = 0.1\ngain_v_per_v = 5\na_c_mv = 300\n"
+            f"seed = {seed}\niip2_untrimmed_dbm = 40\nb2_0 = 0.1\ngain_v_per_v = 5\n"
             "f_out_mhz = 480\npin_lower_mv = 14\npin_upper_mv = 14\n")
     with pytest.raises(datasheet.RunError):
         datasheet.samples(tmp_path)

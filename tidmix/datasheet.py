@@ -112,9 +112,9 @@ def samples(run):
     found = {}
     for path in sorted(folder.glob("tt_sample_*/command.log")):
         values = figures(path)
-        seed, iip2, b2, gain, a_c, f_out, lower, upper = need(
-            values, ["seed", "iip2_untrimmed_dbm", "b2_0", "gain_v_per_v", "a_c_mv", "f_out_mhz", "pin_lower_mv", "pin_upper_mv"], path)
-        found[int(seed)] = {"iip2": iip2, "parameters": {"gain": gain, "a_c": a_c * 1e-3, "f_out": f_out * 1e6, "b2_0": b2},
+        seed, iip2, b2, gain, f_out, lower, upper = need(
+            values, ["seed", "iip2_untrimmed_dbm", "b2_0", "gain_v_per_v", "f_out_mhz", "pin_lower_mv", "pin_upper_mv"], path)
+        found[int(seed)] = {"iip2": iip2, "parameters": {"gain": gain, "a_c": model.NO_COMPRESSION, "f_out": f_out * 1e6, "b2_0": b2},
                             "pins": [complex(lower * 1e-3), complex(upper * 1e-3)]}
     if len(found) != 30:
         raise RunError(f"{folder} holds {len(found)} model samples, expected 30")

@@ -37,6 +37,8 @@ CORE_SETTLE, CORE_WINDOW, LARGE_SETTLE = 5e-9, 25e-9, 3e-9
 # bins through the spline that resamples the record.
 LARGE_START = CORE_SETTLE + CORE_WINDOW + 0.5e-9
 
+NO_COMPRESSION = 1e3
+
 # transconductor run
 BLOCK_SETTLE = 20e-9
 TOP_LINES = ("xbias", "xlg", "xgm", "xls", "xcorr")
@@ -213,34 +215,34 @@ def pole(frequency, f_out):
 class Core:
     gain: float
     gain_small: complex
-    gain_large: complex
-    pin_large: float
-    a_c: float
+    gain_large: complex | None
+    pin_large: float | None
+    a_c: float | None
     z_split: complex
     delta: complex
     levels: dict
 
 
-def core_sources():
+def core_sources(large=True):
     # The split is read from a current driven into the tail, which stands for M_gm's own Norton current
     # with M_gm in place and so needs no gate path. A tone at the pin would reach the gate through C_B only
     # above about 10 MHz and would reach the correction array too, and a DC step of the tail misses a
     # settling of about 2 ns that the 20 MHz beat sees in part. At 120 MHz its products with the 40 MHz
     # tone miss every bin read here. With the output pole taken off, the split read at 120 MHz came within
     # 5 % of the one read at 20 MHz at seeds 1 and 2 (tt, extracted).
-    small, large = (2 * chain.available_amplitude(level) for level in (SMALL_DBM, LARGE_DBM))
+    small, large_tone = (2 * chain.available_amplitude(level) for level in (SMALL_DBM, LARGE_DBM))
     tone = chain.LO + GAIN_IF
     lo = [line for line in chain.two_tone_sources(SMALL_DBM, 0).splitlines() if not line.startswith("Vrf")]
     return "\n".join([
         f"Vrf1 rf_source rf_mid 0 sin(0 {small:.6e} {tone:.6e})",
-        f"Vrf2 rf_mid 0 0 sin(0 {large:.6e} {tone:.6e} {LARGE_START:g})",
+        f"Vrf2 rf_mid 0 0 sin(0 {large_tone:.6e} {tone:.6e} {LARGE_START:g})" if large else "Vrf2 rf_mid 0 0",
         f"Iinj vss xtop.tail sin(0 {INJECTED:g} {SPLIT_IF:g})",
         *lo,
     ])
 
 
-def core_analysis():
-    stop = LARGE_START + LARGE_SETTLE + CORE_WINDOW
+def core_analysis(large=True):
+    stop = LARGE_START + LARGE_SETTLE + CORE_WINDOW if large else CORE_SETTLE + CORE_WINDOW
     return "\n".join([
         ".options klu",
         ".save v(if_p) v(if_n) v(rf_in) v(xtop.tail) v(xtop.out_p) v(xtop.out_n) v(xtop.gate)",
@@ -252,34 +254,35 @@ def core_analysis():
     ])
 
 
-def core(header_text, cells, folder, seed=None):
+def core(header_text, cells, folder, seed=None, large=True):
     """Gain, a_c and the tail's split from one run of the chain with the LO running.
 
     With a seed, header_text must be that sample's header; without one, the run has no mismatch.
+    Without the large tone the run is half as long and gives no a_c.
     """
     folder = Path(folder).resolve() / "core"
     title = f"core for the model, seed {seed}" if seed else "core for the model, no mismatch"
-    ngspice.run(chain.chain_deck(header_text, cells, core_sources(), core_analysis(), title), folder, "core")
+    ngspice.run(chain.chain_deck(header_text, cells, core_sources(large), core_analysis(large), title), folder, "core")
     time, (out_p, out_n, pin, tail, drain_p, drain_n, gate) = spectrum.read_wrdata(folder / "core.data", 7)
-    return core_figures(time, out_p, out_n, pin, {"tail": tail, "out_p": drain_p, "out_n": drain_n, "gate": gate})
+    return core_figures(time, out_p, out_n, pin, {"tail": tail, "out_p": drain_p, "out_n": drain_n, "gate": gate}, large)
 
 
-def core_figures(time, out_p, out_n, pin, nodes):
+def core_figures(time, out_p, out_n, pin, nodes, large=True):
     first = CORE_SETTLE
     second = LARGE_START + LARGE_SETTLE
     step = chain.STEP
 
     small = gain_at(time, out_p - out_n, pin, first)
-    large = gain_at(time, out_p - out_n, pin, second)
-    pin_large = abs(spectrum.phasors(time, pin, second, CORE_WINDOW, [chain.LO + GAIN_IF], step)[0])
+    gain_large = gain_at(time, out_p - out_n, pin, second) if large else None
+    pin_large = abs(spectrum.phasors(time, pin, second, CORE_WINDOW, [chain.LO + GAIN_IF], step)[0]) if large else None
 
     p, n = (spectrum.phasors(time, side, first, CORE_WINDOW, [SPLIT_IF], step)[0] for side in (out_p, out_n))
     injected = INJECTED * cmath.exp(1j * (2 * math.pi * SPLIT_IF * first - math.pi / 2))
 
     inside = (time >= first) & (time <= first + CORE_WINDOW)
     levels = {name: float(np.mean(values[inside])) for name, values in nodes.items()}
-    return Core(gain=abs(small), gain_small=small, gain_large=large, pin_large=pin_large,
-                a_c=compression_amplitude(abs(small), abs(large), pin_large),
+    return Core(gain=abs(small), gain_small=small, gain_large=gain_large, pin_large=pin_large,
+                a_c=compression_amplitude(abs(small), abs(gain_large), pin_large) if large else None,
                 z_split=(p - n) / injected, delta=(p - n) / (p + n), levels=levels)
 
 
@@ -416,16 +419,17 @@ def model():
     base = plain(text)
 
     f_out = load_pole(base, cells, folder)
-    split = core(seeded, cells, folder, seed)
+    # Compression moves the wanted tones by under 0.1 dB at -25 dBm, so the samples leave a_c out (the
+    # model_gain bench measures it at each corner) and the core run is half as long.
+    split = core(seeded, cells, folder, seed, large=False)
     block = transconductor(base, cells, folder, split.levels)
     b2, b2_dropped = real_axis(b2_from(block.g2, split.z_split / pole(SPLIT_IF, f_out)))
-    parameters = {"gain": split.gain / abs(pole(GAIN_IF, f_out)), "a_c": split.a_c, "b2_0": b2, "f_out": f_out}
+    parameters = {"gain": split.gain / abs(pole(GAIN_IF, f_out)), "a_c": NO_COMPRESSION, "b2_0": b2, "f_out": f_out}
     result = two_tone(parameters, folder, block.pins)
 
     print(f"seed = {seed}")
     print(f"gain_v_per_v = {parameters['gain']:.5f}")
     print(f"gain_40mhz_db = {spectrum.db(split.gain):.4f}")
-    print(f"a_c_mv = {split.a_c * 1e3:.3f}")
     print(f"f_out_mhz = {f_out / 1e6:.2f}")
     print(f"g2_ma_per_v2 = {abs(block.g2) * 1e3:.4f}")
     print(f"g2_angle_deg = {math.degrees(cmath.phase(block.g2)):.2f}")
