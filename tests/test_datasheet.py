@@ -44,3 +44,25 @@ def test_samples_need_all_thirty(tmp_path):
             "f_out_mhz = 480\npin_lower_mv = 14\npin_upper_mv = 14\n")
     with pytest.raises(datasheet.RunError):
         datasheet.samples(tmp_path)
+
+
+def write_trim_log(root, lines):
+    folder = root / "spec" / "iip2_trim" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("seed = 2\ncode = 0\nuntrimmed_iip2_dbm = 67\niip2_dbm = 67\nmodel_f_out = 4.8e8\n" + lines)
+
+
+def test_trim_weights_keep_size_and_side(tmp_path):
+    lines = "".join(f"weight {sign * bit:+3d}: {3.5 * bit:.4f} uV at {175 if sign > 0 else -4:+.2f} deg\n"
+                    for bit in (1, 2, 4, 8, 16) for sign in (1, -1))
+    write_trim_log(tmp_path, lines)
+    weights, trim = datasheet.trim_weights(tmp_path, [0.014, 0.014])
+    assert weights["t_p2"] == pytest.approx(2 * weights["t_p1"])
+    assert weights["t_p1"] > 0 > weights["t_n1"]
+    assert trim["code"] == 0
+
+
+def test_trim_weights_fail_on_a_missing_bit(tmp_path):
+    write_trim_log(tmp_path, "weight  +1: 3.5 uV at +175.00 deg\n")
+    with pytest.raises(datasheet.RunError):
+        datasheet.trim_weights(tmp_path, [0.014, 0.014])

@@ -121,13 +121,34 @@ def samples(run):
     return found
 
 
-def trim_weights(run):
+WEIGHT = re.compile(r"^weight\s+([-+]\d+):\s+([0-9.eE+-]+) uV at ([-+0-9.]+) deg\s*$")
+
+
+def trim_weights(run, pins):
+    """The model's bit weights, from the sizes of the array's IM2 at the output that the trim bench printed.
+
+    A weight w at the output is w / (2 |A1 A2| |pole|) per |x|^2. Each side keeps its own sign, the
+    positive codes' array adding and the negative codes' taking away, which is all that the choice of
+    a code by its size needs.
+    """
     path = Path(run) / "spec" / "iip2_trim" / "tt" / "command.log"
     values = figures(path)
-    keys = [f"model_t_{side}{bit}" for side in "pn" for bit in (1, 2, 4, 8, 16)]
-    weights = dict(zip((key[len("model_"):] for key in keys), need(values, keys, path)))
-    trim = dict(zip(["seed", "code", "untrimmed", "trimmed"],
-                    need(values, ["seed", "code", "untrimmed_iip2_dbm", "iip2_dbm"], path)))
+    trim = dict(zip(["seed", "code", "untrimmed", "trimmed", "f_out"],
+                    need(values, ["seed", "code", "untrimmed_iip2_dbm", "iip2_dbm", "model_f_out"], path)))
+    sizes = {}
+    for line in path.read_text().splitlines():
+        match = WEIGHT.match(line.strip())
+        if match:
+            sizes[int(match[1])] = float(match[2]) * 1e-6
+    missing = [code for code in (1, 2, 4, 8, 16, -1, -2, -4, -8, -16) if code not in sizes]
+    if missing:
+        raise RunError(f"{path} has no weight for bits {missing}")
+    pole = abs(1 / (1 + 1j * model.BEAT / trim["f_out"]))
+    scale = 2 * abs(pins[0]) * abs(pins[1]) * pole
+    weights = {}
+    for bit in (1, 2, 4, 8, 16):
+        weights[f"t_p{bit}"] = sizes[bit] / scale
+        weights[f"t_n{bit}"] = -sizes[-bit] / scale
     return weights, trim
 
 
@@ -185,7 +206,10 @@ def main(argv=None):
         text = text[:text.index(START)] + table(run, commit) + text[text.index(END) + len(END):]
 
         seeds = samples(run)
-        weights, trim = trim_weights(run)
+        iip2_seed = int(figures(Path(run) / "spec" / "iip2_trim" / "tt" / "command.log").get("seed", 0))
+        if iip2_seed not in seeds:
+            raise RunError(f"the trim bench's seed {iip2_seed} is not among the model samples")
+        weights, trim = trim_weights(run, seeds[iip2_seed]["pins"])
 
         # 30 samples, untrimmed and with each sample's own best code
         trimmed = {}
@@ -201,9 +225,8 @@ def main(argv=None):
         }, "mismatch seed", "model IIP2 at tt, dBm", limit=28)
 
         # IIP2 against code, and against the beat, at the IIP2 seed
-        seed = int(trim["seed"])
-        pins = seeds[seed]["pins"]
-        parameters = {**seeds[seed]["parameters"], **weights}
+        pins = seeds[iip2_seed]["pins"]
+        parameters = {**seeds[iip2_seed]["parameters"], **weights}
         codes = list(range(-31, 32))
         by_code = [model.iip2_from_model({**parameters, "code": code}, folder / "codes", pins, name=f"code{code:+d}")
                    for code in codes]
@@ -233,7 +256,7 @@ def main(argv=None):
         "|---|---|",
         f"| worst untrimmed IIP2 of 30 samples | {seeds[worst]['iip2']:+.1f} dBm (seed {worst}) |",
         f"| worst trimmed IIP2 of 30 samples, each with its own code | {min(trimmed.values()):+.1f} dBm |",
-        f"| IIP2 seed | {seed}, code {code:+d} by the sample's b2 (the trim bench chose {int(trim['code']):+d}) |",
+        f"| IIP2 seed | {iip2_seed}, code {code:+d} by the sample's b2 (the trim bench chose {int(trim['code']):+d}) |",
         f"| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code 0 | {min(by_beat[0]):+.1f} to {max(by_beat[0]):+.1f} dBm |",
         f"| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code {code:+d} | {min(by_beat[code]):+.1f} to {max(by_beat[code]):+.1f} dBm |",
     ]
