@@ -36,7 +36,8 @@ Where nothing covers a finding yet, the table says so.
      - Using a real square's a2 as the coefficient of the baseband magnitude squared doubles the IM2.
      - serious
      - b2 = a2 / 2 per magnitude squared.
-     - Not covered yet: the Verilog-A model is not built.
+     - tests/test_model.py feeds the compiled model a two-tone with a known b2 per |x|² and gets the
+       expected IIP2 within 0.1 dB.
    * - R4
      - Two output poles and a 2.40 GHz input resonance give 0.8 to 1.1 dB of droop at ss_cold.
      - serious
@@ -62,12 +63,12 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Stages 1 and 2 at least 2/4 um.
      - ``make offsets`` prints the 30-seed table, with the switch offset converted at the LO edge rate
-       (tests/test_selection.py). The iip2_model_worst row is pending with the model.
+       (tests/test_selection.py); the iip2_model_worst row over 30 samples.
    * - R8
      - One 250 ohm res_high_po per side gives 0.5 % load imbalance sigma.
      - serious
      - Four parallel 1 kohm units of 5.73 um per side, interleaved.
-     - Not covered yet: the iip2_model_worst row waits for the model.
+     - The iip2_model_worst row, whose split run includes the load's mismatch.
    * - R9
      - Grounding unused segments moves the gate load with the code; a source switch makes weights non-additive.
      - serious
@@ -78,7 +79,8 @@ Where nothing covers a finding yet, the table says so.
      - The typical code leaves a 30 to 45 % residual at the slow and fast corners.
      - moderate
      - LO skew held (R7) and overdrive held (R5); print the figure at both corners.
-     - Not covered yet: the stretch row iip2_trimmed_corners has no bench.
+     - The stretch row iip2_trimmed_corners, run by ``make iip2-hold`` outside CI for its CPU time:
+       +49.7 dBm at ss_cold and +76.1 dBm at ff_hot with code 0 from tt (extracted core).
    * - R11
      - With both LO inputs low S11 reads about -4.6 dB.
      - moderate
@@ -169,8 +171,8 @@ Where nothing covers a finding yet, the table says so.
      - A trim code chosen at the close-spaced beat fails the row at 20 MHz.
      - serious
      - The row's code is chosen at the bench's 20 MHz beat.
-     - Not covered yet: the model that chooses the code is not built. The trim bench still fits the code
-       on the transistors at 20 MHz.
+     - The iip2_trim bench lets the compiled model choose the code at 20 MHz and prints the residual that
+       the same code leaves at 1 MHz (close_residual_pct); tests/test_trim.py.
    * - W2
      - The trim gains a fixed amount, so a poorer seed or a re-dealt sample trims below +50 dBm.
      - serious
@@ -186,7 +188,9 @@ Where nothing covers a finding yet, the table says so.
      - b2(f) cannot be fitted from two beats above its corner.
      - moderate
      - Three beats, one below the corner, with a check beat.
-     - Not covered yet: the model is not built. The diagnosis of V2 shows no memory in the IM2 itself.
+     - ``make beat-fit`` (5, 20 and 40 MHz, 10 MHz kept out as the check) found no memory: 2.3 degrees and
+       4.1 % across the beats, 2.1 % off at the check. tests/test_trim.py covers the fit, its refusal of
+       beats all above the corner, and short or garbled records.
    * - W5
      - The CPU budget did not close on a 2-core machine.
      - serious
