@@ -36,7 +36,7 @@ Where nothing covers a finding yet, the table says so.
      - Using a real square's a2 as the coefficient of the baseband magnitude squared doubles the IM2.
      - serious
      - b2 = a2 / 2 per magnitude squared.
-     - tests/test_model.py feeds the compiled model a two-tone with a known b2 per |x|² and gets the
+     - tests/test_model.py feeds the compiled model a two-tone with a known b2 per squared magnitude and gets the
        expected IIP2 within 0.1 dB.
    * - R4
      - Two output poles and a 2.40 GHz input resonance give 0.8 to 1.1 dB of droop at ss_cold.

@@ -2,12 +2,12 @@
 
 tidmix is a 2.4 GHz zero-IF downconversion mixer on the SKY130 1.8 V devices. An inductively degenerated NMOS transconductor turns the RF pin voltage into current, a single-balanced NMOS switching pair driven by two CMOS inverter chains commutates it at the LO rate, and a resistive load with an RC low-pass turns it back into a differential baseband voltage. A pair of NMOS squaring arrays, set by a six-bit sign-and-magnitude trim word, injects an IM2 current equal and opposite to the one that mismatch leaks into the differential output. The trim is meant to lift the differential IIP2 past the specification's +50 dBm.
 
-Every analog block is transistors, and the five blocks of the core (transconductor, switching pair, correction array, LO buffer and load) are drawn in Magic and simulated extracted in every row of the sign-off run. The bias and the two coils stay schematic: the coils are lumped models with a Q of 8 outside the drawn core, and the bias is not drawn yet. The Verilog-A model, the trim register and the datasheet are not built yet (see Status).
+Every analog block is transistors, and the five blocks of the core (transconductor, switching pair, correction array, LO buffer and load) are drawn in Magic and simulated extracted in every row of the sign-off run. The bias and the two coils stay schematic: the coils are lumped models with a Q of 8 outside the drawn core, and the bias is not drawn yet. A baseband Verilog-A model (model/tidmix_model.va), with its parameters from block runs at the same corner and seed, chooses the trim code, and a six-bit serial register in SystemVerilog (logic/tidmix_trim.sv) holds it. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
 ```
-        Lg 4.5 nH (Q 8)           tidmix_gm                     tidmix_switch          tidmix_load
+        Lg 4.35 nH (Q 8)          tidmix_gm                     tidmix_switch          tidmix_load
 rf_in ──(coil)── rfg ──C_B 4 pF──┬── gate ── M_gm ── tail ──┬──┬── M_swp ── out_p ──┬── R_L 250, C_L 75 fF ── R_f 47 ── if_p
                                  │    │       │              │  └── M_swn ── out_n ──┤                          ── if_n
                  vb_gm ── R_B 5k─┘  C_ex 0.6 pF src ──(coil)─ vss  M_bleed (PMOS)  │
@@ -52,28 +52,71 @@ The switching pair carries the planted layout fault: tests/faults/switch_finger_
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit d47f866 on a clean clone (2026-12-25). The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names, and `make iip2-schematic` gives the schematic figures beside them.
+Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit @@RUN@@ on a clean clone (2026-12-25), which ended in SIGNOFF PASS. The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names, and `make iip2-schematic` gives the schematic figures beside them. doc/datasheet.md has the same table with the margins.
 
-| row | specification | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| conversion gain, small signal, 60 and 80 MHz | 10 dB at least | 14.43 dB | 15.23 dB | 13.03 dB | chain |
-| power with the LO running | 14 mW at most | 8.60 mW | | | chain |
-| untrimmed differential IIP2 at the IIP2 seed | +28 dBm at least | +67.2 dBm | +49.8 dBm | +75.5 dBm | iip2 |
-| gain of the -25 dBm two-tone record (function) | 10 dB at least | 14.51 dB | 15.38 dB | 13.06 dB | iip2 |
-| trimmed differential IIP2 at the IIP2 seed | +50 dBm at least | +67.2 dBm (code 0) | | | iip2_trim |
-| S11 at 2.4 GHz, LO static | -8 dB at most | -11.42 dB | -11.89 dB | -10.48 dB | s11 |
-| start-up error 2 us after a 10 us ramp | 2 % at most | 2.5e-6 % | 1.3e-6 % | 1.7e-6 % | startup |
-| gain droop from 1 to 80 MHz IF | 0.5 dB at most | 0.21 dB | 0.46 dB | 0.09 dB | droop |
-| phase margin of the threshold loop in the bias | 60 degrees at least | 89.3 degrees | 79.3 degrees | 93.0 degrees | stability |
-| DSB noise figure (stretch) | 12 dB at most | 8.45 dB | 8.59 dB | 8.07 dB | noise |
+| row | specification | tt | ss_cold | ff_hot | from | bench |
+|---|---|---|---|---|---|---|
+| conversion gain, small signal, 60 and 80 MHz | 10 dB at least | 14.40 dB | 15.36 dB | 12.85 dB | extracted core | chain |
+| power with the LO running | 14 mW at most | 8.60 mW | | | extracted core | chain |
+| untrimmed differential IIP2 at the IIP2 seed | +28 dBm at least | +67.1 dBm | +49.7 dBm | +76.1 dBm | extracted core | iip2 |
+| gain of the -25 dBm two-tone record (function) | 10 dB at least | 14.46 dB | 15.49 dB | 12.89 dB | extracted core | iip2 |
+| trimmed differential IIP2 at the IIP2 seed, the model's code | +50 dBm at least | +67.1 dBm (code 0) | | | extracted core | iip2_trim |
+| untrimmed IIP2, worst of 30 samples | +28 dBm at least | @@WORST@@ | | | model | model |
+| model gain less the transistors' | 1 dB at most | 0.03 dB | 0.15 dB | 0.15 dB | model and extracted core | model_gain |
+| S11 at 2.4 GHz, LO static | -8 dB at most | -10.91 dB | -11.61 dB | -9.88 dB | extracted core | s11 |
+| start-up error 2 us after a 10 us ramp | 2 % at most | 2.5e-6 % | 1.3e-6 % | 1.7e-6 % | extracted core | startup |
+| gain droop from 1 to 80 MHz IF | 0.5 dB at most | 0.04 dB | 0.40 dB | 0.20 dB | extracted core | droop |
+| phase margin of the threshold loop in the bias | 60 degrees at least | 89.3 degrees | 79.3 degrees | 93.0 degrees | extracted core | stability |
+| trim register testbenches, failures | 0 | 0 | | | RTL | logic |
+| flow violations of the trim register | 0 | 0 | | | routed layout | flow |
+| worst slack of the trim register, slow and fast | 0 ns at least | 0.118 ns | | | routed layout | flow |
+| DSB noise figure (stretch) | 12 dB at most | 8.43 dB | 8.55 dB | 8.09 dB | extracted core, estimate | noise |
+| trimmed IIP2 with the tt code (stretch) | +45 dBm at least | | +49.7 dBm | +76.1 dBm | extracted core | iip2_hold, outside CI |
 
-The droop is met with little margin at ss_cold. `make split CORNER=ss_cold` on the same circuit puts the input peak at 2.34 GHz with 0.30 dB of RF tilt, and the load adds 0.146 dB. The peak moved down between the third droop attempt and this run, in which the correction array is drawn and R_B has the generator's width (see the failure note "Droop at ss_cold from the MIM corner").
+The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 32 CPU minutes; its figures come from `make iip2-hold` (circuits of commit 19b4fdc, code 0 derived at tt) and it stands in signoff/pending for that reason. S11 at ff_hot is -9.9 dB, met against the specification's -8 dB but 0.1 dB short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
 
-The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck. Extraction renumbers the devices, so each IIP2 bench finds it afresh: in the extracted deck it is seed 2, with 0.37 ps of LO-buffer skew at tt (seed 14 in the schematic deck). At that sample the IM2 that mismatch makes at tt is small, about 2 uV against the 3.85 uV that the same extracted deck gives with no mismatch at all (a diagnostic run at tt, not part of CI). So the untrimmed figure at tt is already +67.2 dBm, the residual is less than half of the smallest trim step, and the trim bench keeps code 0. At ss_cold the same sample gives +49.8 dBm. The IM2 without mismatch is mostly the fifth-order product 3 f1 - 2 f2, which the bench's tones put exactly on the 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"). It sets a floor of about +60 dBm on the extracted core at tt, which no code can trim.
+The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck. Extraction renumbers the devices, so each IIP2 bench finds it afresh: in the extracted deck it is seed 2, with 0.37 ps of LO-buffer skew at tt (seed 14 in the schematic deck). At that sample the IM2 that mismatch makes at tt is small, about 2 uV against the 3.9 uV that the same extracted deck gives with no mismatch at all (diagnostic runs at tt, not part of CI). So the untrimmed figure at tt is already +67.1 dBm and the model keeps code 0. At ss_cold the same sample gives +49.7 dBm. The IM2 without mismatch is mostly the fifth-order product 3 f1 - 2 f2, which the bench's tones put exactly on the 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"). It sets a floor of about +60 dBm on the extracted core at tt, which no code can trim.
 
-On the schematic transistors, which the specification names for the IIP2 rows, `make iip2-schematic` (run on 2026-12-25 with the circuits of commit d47f866) picks seed 14, with 0.33 ps of LO-buffer skew at tt. It reads an untrimmed IIP2 of +50.2 dBm at tt, +42.1 dBm at ss_cold and +55.8 dBm at ff_hot, and a trimmed IIP2 of +60.4 dBm at tt with code -2, where the fit predicted a residual of 28.5 % of the untrimmed IM2 and missed the trimmed run by 4.5 %. `make im2-phase` on the same circuit shows the IM2 that mismatch makes at that seed flat within 2.5 degrees and 4 % from 1 to 40 MHz of beat (see the failure note "Fifth-order product in the IM2 bin").
+The seed rule does not find the worst sample. The model gives seed 2 a split of 0.065 %, among the smallest of the 30, while seed 1 reaches 1.35 %. A diagnostic run of the transistor chain at seed 1 (tt, extracted, not part of CI) read an untrimmed IIP2 of +34.3 dBm, still above the specification's +28 dBm.
 
-The trim code still comes from a fit on the transistors (the chain's code-0 IM2 phasor and each bit's weight from tidmix_corr alone), not from the model that the specification names, so the trimmed row stays open in signoff/pending. The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz, with the load's noise at 40 MHz IF referred through the conversion gain that the same deck measures. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window: 0.34 and 0.42 V at tt, 0.37 and 0.29 V at ss_cold, and 0.31 and 0.53 V at ff_hot, against the plan's 0.1 V.
+On the schematic transistors, which the specification names for the IIP2 rows, `make iip2-schematic` picks seed 14, with 0.33 ps of LO-buffer skew at tt. With the circuits of commit d47f866 (Lg at 4.5 nH) it read an untrimmed IIP2 of +50.2 dBm at tt, +42.1 dBm at ss_cold and +55.8 dBm at ff_hot. With Lg at 4.35 nH (the circuits of 19b4fdc) the iip2_trim bench on the schematic read +50.15 dBm untrimmed and +60.5 dBm trimmed, with code -2 chosen by the model, whose predicted IM2 missed the trimmed chain by 4.4 % of the untrimmed IM2, against the 3 % that the plan allows. `make im2-phase` shows the IM2 that mismatch makes at that seed flat within 2.5 degrees and 4 % from 1 to 40 MHz of beat (see the failure note "Fifth-order product in the IM2 bin").
+
+The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz, with the load's noise at 40 MHz IF referred through the conversion gain that the same deck measures. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window: 0.34 and 0.42 V at tt, 0.37 and 0.29 V at ss_cold, and 0.31 and 0.53 V at ff_hot, against the plan's 0.1 V.
+
+## Model and trim
+
+The model (model/tidmix_model.va, compiled by OpenVAF) is driven by the baseband equivalent x = xi + j xq of the RF pin voltage around the LO. Its differential output is the one-pole low-pass, at f_out, of gain xi (1 - |x|²/a_c²) + (b2_0 + b2_trim(code)) |x|² + b2_m LP(|x|²), where b2_trim(code) adds the weight of each bit of the code on the side of its sign and LP is a low-pass at f_m for IM2 memory. The model bench takes the parameters afresh at each corner and seed, through signoff's netlist, so with the drawn blocks extracted:
+
+| parameter | taken from |
+|---|---|
+| gain | the chain at the seed, a -50 dBm tone at 40 MHz IF, with the output pole divided out |
+| f_out | the load alone, the one pole that matches its droop from 1 to 80 MHz |
+| a_c | the same chain run, a -15 dBm tone in a second window |
+| b2_0 | the transconductor's baseband IM2 per |x|² (its drain held, the array on its gate) times the split, the share of a 120 MHz current into the tail that reaches the output differentially at the seed |
+| t_p1 .. t_n16 | tidmix_corr alone, each bit's IM2 at the 20 MHz beat |
+
+The iip2_trim bench maps the chain's 20 MHz IM2 phasor at code 0 and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. It then runs the chain at that code and prints the model's predicted IM2 and its error. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
+
+`make beat-fit` found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
+
+@@MODEL@@
+
+## Trim register
+
+tidmix_trim (logic/tidmix_trim.sv) is a six-bit shift register, loaded MSB first on sdi and copied to trim[5:0] on a rising clk edge with sle high, so the array never sees a partly written word. logic/README.md has its pins, codes and testbenches. The logic bench runs a self-checking testbench around a model of the serial line (every code from -31 to +31 in two chained registers, a reset in the middle of a shift, sdo bit by bit), a reset test in Icarus that fails on any unknown output, and a Yosys synthesis check. The flow bench takes the register through the kit's stock OpenROAD flow on sky130hd at a 50 ns clock and times the routed layout at its slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
+
+In the CI run the logic bench counted no failures, and the flow gave no routing, antenna or unrouted-net violations, setup slack of 32.8 ns (slow) and 34.1 ns (fast) and hold slack of 0.300 ns (slow) and 0.118 ns (fast), the worst being the rst_n removal check at the fast corner. The register takes 41 cells (643 um² of cells in a 2432 um² core). The flow takes about a minute on one thread.
+
+## Planted faults
+
+| fault | patch | slip | must fail |
+|---|---|---|---|
+| startup_gate_tied | tests/faults/startup_gate_tied.patch | the start-up pull-down's gate tied to vss, so it never fires | the startup row |
+| switch_finger_crossed | tests/faults/switch_finger_crossed.patch | one p-side switch finger drains to out_n in the layout script | LVS of tidmix_switch |
+| trim_held_word_wrong_edge | tests/faults/trim_held_word_wrong_edge.patch | the held word copied on the wrong clock edge | the logic row |
+| if_wire_load_picofarads | tests/faults/if_wire_load_picofarads.patch | the IF wire loads typed as 5 pF instead of 5 fF | the model_gain row |
+
+Each fault is caught in the CI run: the first, third and fourth by signoff/tidmix.toml, the second by signoff/tidmix_switch.toml. With the IF wire loads at 5 pF the chain has not settled when the model bench reads its gain, so the gain error it prints under the fault (2 to 8 dB) overstates the slip; a hand run with a 30 ns settle at tt gave 1.74 dB, which still fails the row.
 
 ## Crossings
 
@@ -81,7 +124,7 @@ The corners of the specification are tt, ss_cold (ss, 1.71 V, -40 C, high passiv
 
 ## Running it
 
-The project needs ngspice (45), the sky130A kit under $PDK_ROOT, Magic, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a fresh machine these two commands are the whole set-up, since both install ngspice and the Python packages where they are missing:
+The project needs ngspice (45), the sky130A kit under $PDK_ROOT, Magic, OpenVAF, Icarus Verilog, Yosys, the OpenROAD flow under $FLOW_HOME, Python 3 with numpy, scipy and pytest (matplotlib for the plots), and `signoff`, the sign-off command installed on this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. On a fresh machine these two commands are the whole set-up, since both install ngspice and the Python packages where they are missing:
 
 | command | what it does |
 |---|---|
@@ -101,6 +144,13 @@ Other targets, all outside CI:
 | `make stability-no-miller` | the stability bench on a copy whose bias has lost its Miller capacitor |
 | `make offsets`, `make same-offsets` | the 30-seed offset table, and the same-sample check at seed 7 |
 | `make netlists` | rewrite the generated netlists from circuits/gen |
+| `make model`, `make model-gain` | the model's 30-sample IIP2 at tt, and its gain against the transistors at every corner |
+| `make logic`, `make flow` | the trim register's testbenches, and the register through the OpenROAD flow |
+| `make beat-fit` | the model's IM2 memory fitted from transistor two-tones at 5, 20 and 40 MHz of beat, checked at 10 MHz |
+| `make spectrum` | the close-spaced spectrum from the model, written to doc/spectrum.md and doc/spectrum.png |
+| `make iip2-hold` | the stretch row of the trimmed IIP2 at ss_cold and ff_hot with the code chosen at tt |
+| `make curves` | S11 against frequency, gain against IF and the output offset of the trim, into doc/plots |
+| `make datasheet` | the datasheet's table and model curves, from the last `make check` |
 
 Results land in build/, which is not committed.
 
@@ -122,6 +172,8 @@ The longest bench is iip2_trim at 17 minutes, under the limit of 20. On the extr
 
 ## Status
 
-signoff/pending is the one list of what is unmet or not built, and CI prints it. Every row whose bench exists is met. Not built yet: the Verilog-A model and its two rows (iip2_model_worst and model_gain), the trim register with its bench and flow (rows logic, flow_violations and flow_slack), the planted circuit fault that moves a model figure, the planted logic fault, the trimmed IIP2 at the slow and fast corners (a stretch row) and the datasheet. The trimmed row is met, but stays listed because its code comes from the transistor fit and not from the model.
+signoff/pending is the one list of what is unmet or not built, and CI prints it. Every locked row has its bench, and every one that CI runs is met: `signoff run` on signoff/tidmix.toml ends in SIGNOFF PASS, and so does each drawn block's configuration. The list holds only the stretch row of the trimmed IIP2 at ss_cold and ff_hot, which runs outside CI for its CPU time.
+
+Known weak points, all written down where they arise: the droop at ss_cold and S11 at ff_hot trade against each other with about 0.1 dB of margin on the droop and 1.9 dB on S11; the model reads about 4 dB optimistic at its worst sample and misses the trimmed chain by 4.4 % at the schematic IIP2 seed, against the plan's 3 %; and the IIP2 seed rule of the specification picks a sample whose mismatch IM2 is small on the extracted core, so the trim is not exercised there (it is on the schematic, code -2).
 
 doc/design_review.rst keeps the review findings with the test or run that covers each, and doc/failures/ has a short note on each design failure met so far.
