@@ -66,3 +66,16 @@ def test_trim_weights_fail_on_a_missing_bit(tmp_path):
     write_trim_log(tmp_path, "weight  +1: 3.5 uV at +175.00 deg\n")
     with pytest.raises(datasheet.RunError):
         datasheet.trim_weights(tmp_path, [0.014, 0.014])
+
+
+def test_table_takes_the_worst_sample(tmp_path, monkeypatch):
+    folder = tmp_path / "spec"
+    folder.mkdir()
+    (folder / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "iip2_model_worst,tt sample 1,41.0,dBm,schematic\n"
+        "iip2_model_worst,tt sample 2,38.5,dBm,schematic\n"
+        "iip2_model_worst,tt sample 3,45.0,dBm,schematic\n")
+    text = datasheet.table(tmp_path, "abc1234")
+    line = next(row for row in text.splitlines() if "worst of the mismatch seeds" in row)
+    assert "| 38.5 |" in line and "+10.5" in line

@@ -84,16 +84,20 @@ def offsets(jobs):
     return found
 
 
-def plot(curves, path, xlabel, ylabel, scale, limit=None):
+def draw(path, lines, xlabel, ylabel, limit=None, logx=False):
+    """A small PNG of lines given as (x, y, plot keywords), with the limit dashed."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, (x, y) in curves.items():
-        axes.plot(x / scale, y, marker="o" if len(x) < 20 else None, color=COLOURS[corner], label=corner)
+    for x, y, style in lines:
+        style = dict(style)
+        axes.plot(x, y, style.pop("fmt", ""), **style)
     if limit is not None:
         axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label="limit")
+    if logx:
+        axes.set_xscale("log")
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, linewidth=0.3)
@@ -102,6 +106,12 @@ def plot(curves, path, xlabel, ylabel, scale, limit=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def plot(curves, path, xlabel, ylabel, scale, limit=None):
+    lines = [(x / scale, y, {"marker": "o" if len(x) < 20 else None, "color": COLOURS[corner], "label": corner})
+             for corner, (x, y) in curves.items()]
+    draw(path, lines, xlabel, ylabel, limit)
 
 
 def main(argv=None):

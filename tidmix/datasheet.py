@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import chain, model
+from . import chain, curves, model
 from .chain import ROOT
 
 DATASHEET = ROOT / "doc" / "datasheet.md"
@@ -95,13 +95,17 @@ def table(run, commit):
         name = spec["name"]
         limit = f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}"
         found = {corner: values.get((name, corner)) for corner in CORNERS}
+        drawn = [value for (row, where), value in values.items() if row == name and where.startswith("tt sample")]
+        if drawn:
+            # the worst of the mismatch samples stands at tt
+            found["tt"] = min(drawn) if "min" in spec else max(drawn)
         measured = [value for value in found.values() if value is not None]
         cells = [f"{found[corner]:.4g}" if found[corner] is not None else "" for corner in CORNERS]
         worst = min(margin(spec, value) for value in measured) if measured else None
         source = "model" if spec["figure"].startswith("model") else "logic and flow" if spec["figure"].split(".")[0] in ("logic", "flow") else "extracted core"
         stretch = " (stretch)" if spec.get("stretch") == "true" else ""
         lines.append(f"| {spec['about']}{stretch} | {limit} | {spec.get('unit', '')} | {' | '.join(cells)} | "
-                     f"{'' if worst is None else f'{worst:+.3g}'} | {source if measured else 'not run'} |")
+                     f"{'' if worst is None else f'{worst:+.3g}'} | {source if measured else 'not in this run'} |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -162,31 +166,15 @@ def best(b2, weights):
     return min(range(-31, 32), key=lambda code: (abs(b2 + (added(weights, code) if code else 0)), abs(code)))
 
 
-def plot_points(path, series, xlabel, ylabel, limit=None, marker="o", logx=False):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    for label, (x, y, style) in series.items():
-        axes.plot(x, y, style, label=label, markersize=4)
-    if limit is not None:
-        axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label="limit")
-    if logx:
-        axes.set_xscale("log")
-    axes.set_xlabel(xlabel)
-    axes.set_ylabel(ylabel)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    pyplot.close(figure)
+def plot_points(path, series, xlabel, ylabel, limit=None, logx=False):
+    lines = [(x, y, {"fmt": style, "label": label, "markersize": 4}) for label, (x, y, style) in series.items()]
+    curves.draw(path, lines, xlabel, ylabel, limit, logx)
 
 
-def describe():
+def describe(where=ROOT):
+    """The commit of the checkout that made a run, by default this one."""
     import subprocess
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=where, capture_output=True, text=True)
     return done.stdout.strip() or "unknown"
 
 
@@ -199,7 +187,7 @@ def main(argv=None):
 
     try:
         report = json.loads((run / "report.json").read_text())
-        commit = report.get("commit") or describe()
+        commit = report.get("commit") or describe(run.resolve().parents[2])
         text = DATASHEET.read_text()
         if text.count(START) != 1 or text.count(END) != 1:
             raise RunError(f"{DATASHEET} needs exactly one pair of result markers")

@@ -40,19 +40,19 @@ Each layout script places the kit's device generators and draws straight wires, 
 
 | block | matching pattern | area | its own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| tidmix_gm | M_gm in one row of 30 fingers between dummies, C_B above the gate, C_ex beside it | 3329 um² | S11 of the transconductor and coils alone (gm_s11) | -10 dB at most | -12.38 dB | -13.66 dB | -10.77 dB |
+| tidmix_gm | M_gm in one row of 30 fingers between dummies, C_B above the gate, C_ex beside it | 3329 um² | S11 of the transconductor and coils alone (gm_s11) | -10 dB at most | -11.68 dB | -13.13 dB | -10.12 dB |
 | tidmix_switch | dummy, A B B A A B B A A B B A A B B A, dummy | 525 um² | systematic split of the tail current (switch_split) | 0.05 % at most | 0.0011 % | 0.0011 % | 0.0011 % |
 | tidmix_corr | segments interleaved 4 3 4 2 4 3 4 1 ... with A and B side by side, one common centroid | 19045 um² | largest bit-weight error against the unit (corr_weight) | 3 % at most | 2.19 % | 1.68 % | 2.49 % |
 | tidmix_lobuf | chain p above the shared vss rail, chain n its mirror image | 527 um² | LO crossing level at the switch gates (lobuf_crossing) | 1.1 V at least | 1.428 V | 1.346 V | 1.515 V |
 | tidmix_load | R_L p n n p p n n p between dummies, R_f and C_L below | 2636 um² | the load's own droop to 80 MHz (load_droop) | 0.15 dB at most | 0.118 dB | 0.145 dB | 0.091 dB |
 
-These figures come from the extracted layouts, in the CI run of commit d47f866 on a clean clone (`bash .ci/run`, 2026-12-25), where each of the five configurations ended in SIGNOFF PASS. The limits of the block rows are the plan's shares of the specification's budgets, not rows of the specification. The extracted unit weight of the correction array is about 29 % below the schematic's, because the drawn gate tracks load every squarer, so full scale is about 0.88 % of imbalance instead of 1.2 %.
+These figures come from the extracted layouts, in the CI run of commit 0e75564 on a clean clone (`bash .ci/run`, 2026-12-25), where each of the five configurations ended in SIGNOFF PASS. The transconductor's row moved with Lg, which its bench carries too. The limits of the block rows are the plan's shares of the specification's budgets, not rows of the specification. The extracted unit weight of the correction array is about 29 % below the schematic's, because the drawn gate tracks load every squarer, so full scale is about 0.88 % of imbalance instead of 1.2 %.
 
 The switching pair carries the planted layout fault: tests/faults/switch_finger_crossed.patch lands the drain of one p-side finger on the out_n trunk, and the LVS check of signoff/tidmix_switch.toml must fail on it.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit @@RUN@@ on a clean clone (2026-12-25), which ended in SIGNOFF PASS. The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names, and `make iip2-schematic` gives the schematic figures beside them. doc/datasheet.md has the same table with the margins.
+Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit 0e75564 on a clean clone (2026-12-25), which ended in SIGNOFF PASS. The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names, and `make iip2-schematic` gives the schematic figures beside them. doc/datasheet.md has the same table with the margins.
 
 | row | specification | tt | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the 
 | untrimmed differential IIP2 at the IIP2 seed | +28 dBm at least | +67.1 dBm | +49.7 dBm | +76.1 dBm | extracted core | iip2 |
 | gain of the -25 dBm two-tone record (function) | 10 dB at least | 14.46 dB | 15.49 dB | 12.89 dB | extracted core | iip2 |
 | trimmed differential IIP2 at the IIP2 seed, the model's code | +50 dBm at least | +67.1 dBm (code 0) | | | extracted core | iip2_trim |
-| untrimmed IIP2, worst of 30 samples | +28 dBm at least | @@WORST@@ | | | model | model |
+| untrimmed IIP2, worst of 30 samples | +28 dBm at least | +38.3 dBm (seed 1) | | | model | model |
 | model gain less the transistors' | 1 dB at most | 0.03 dB | 0.15 dB | 0.15 dB | model and extracted core | model_gain |
 | S11 at 2.4 GHz, LO static | -8 dB at most | -10.91 dB | -11.61 dB | -9.88 dB | extracted core | s11 |
 | start-up error 2 us after a 10 us ramp | 2 % at most | 2.5e-6 % | 1.3e-6 % | 1.7e-6 % | extracted core | startup |
@@ -99,7 +99,7 @@ The iip2_trim bench maps the chain's 20 MHz IM2 phasor at code 0 and the array's
 
 `make beat-fit` found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
 
-@@MODEL@@
+In the CI run of 0e75564 the worst of the 30 samples is seed 1 at +38.3 dBm, and the model's gain agrees with the transistors' within 0.03, 0.15 and 0.15 dB at tt, ss_cold and ff_hot (a_c 326, 302 and 347 mV). The samples leave compression out, since it moves their wanted tones by under 0.1 dB at -25 dBm. Diagnostic runs of the transistor chain at tt (extracted, not part of CI) put the model about 4 dB optimistic at seed 1 (+38.2 against +34.3 dBm): with the -25 dBm tones present, the share of the tail's IM2 that reaches the output differentially is 1.6 times the split that a 120 MHz tail current alone sees. At seed 2 the two agree within 5 %. The model carries no fifth-order term, so it does not see the product on the 20 MHz bin.
 
 ## Trim register
 
@@ -156,19 +156,23 @@ Results land in build/, which is not committed.
 
 ## Run times
 
-Measured in the CI run of commit d47f866 on a clean clone on 8 cores, one thread per ngspice run. The whole of `.ci/run` took 21 min 18 s of wall time and 99 min 50 s of user CPU time (55 s of system time), within the budget of 150 CPU minutes and 30 minutes on 8 cores. A diagnostic run of one to three ngspice processes shared the cores during that run, so the times below are slightly high. Each bench runs one ngspice process at a time, so its CPU time is close to its wall time. The times are from the run folders in build/signoff.
+Measured in the CI run of commit 0e75564 on a clean clone on 8 cores, one thread per ngspice run, with nothing else running. The whole of `.ci/run` took 31 min 40 s of wall time and 148 min 1 s of user CPU time (1 min 34 s of system time). That is within the budget of 150 CPU minutes, with 0.4 minutes to spare, and 1.7 minutes over the 30 minutes that the plan sets on 8 cores. The critical path is the droop bench, which signoff starts about 9 minutes into the run, followed by the faults (5.4 minutes) and the block configurations (2.3 minutes). Each bench runs one ngspice process at a time, so its CPU time is close to its wall time. The times are from the run folders in build/signoff.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| chain | 4.9 min | 5.1 min | 4.7 min |
-| iip2 (6 min of it in the 30 offset ramps) | 10.1 min | 9.6 min | 9.6 min |
-| iip2_trim | 17.2 min | | |
-| droop | 15.3 min | 13.6 min | 13.7 min |
-| noise | 2.2 min | 2.0 min | 1.6 min |
-| stability, startup, s11 | 0.2, 0.3, 0.1 min | 0.3, 0.2, 0.1 min | 0.2, 0.2, 0.1 min |
-| corr_weight (the other four block benches under 10 s) | 1.8 min, the three corners side by side | | |
+| chain | 3.8 min | 3.8 min | 3.7 min |
+| iip2 (about 4 min of it in the 30 offset ramps) | 7.9 min | 8.0 min | 7.9 min |
+| iip2_trim | 13.4 min | | |
+| droop (5 ps step cap) | 14.2 min | 14.7 min | 14.2 min |
+| model, 30 samples | 26.3 min in all, 0.8 to 1.1 min each | | |
+| model_gain | 2.8 min | 2.9 min | 2.8 min |
+| noise | 1.8 min | 1.7 min | 1.7 min |
+| stability, startup, s11 | under 0.1 min each | | |
+| logic, flow | under 0.1 min, 1.1 min | | |
+| faults (startup_gate_tied, trim_held_word_wrong_edge, if_wire_load_picofarads) | 5.4 min side by side | | |
+| corr_weight (the other four block benches under 15 s) | 2.1 min, the three corners side by side | | |
 
-The longest bench is iip2_trim at 17 minutes, under the limit of 20. On the extracted core each offset ramp takes about 12 s, as long as the DC sweeps took on the schematic, so the IIP2 benches are back at 10 minutes, twice the plan's figure. The droop keeps its 1.1 us record, since a coherent 1 MHz bin needs a whole 1 us window.
+The longest bench is the droop at under 15 minutes, under the limit of 20. On a 2-core machine the run should take about 75 minutes, within its 120-minute limit; that was not measured. The stretch bench iip2_hold (about 16 minutes a corner), the beat fit, the spectrum, the curves and the crossings run outside CI.
 
 ## Status
 
