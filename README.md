@@ -172,6 +172,8 @@ Measured in the CI run of commit 0e75564 on a clean clone on 8 cores, one thread
 | faults (startup_gate_tied, trim_held_word_wrong_edge, if_wire_load_picofarads) | 5.4 min side by side | | |
 | corr_weight (the other four block benches under 15 s) | 2.1 min, the three corners side by side | | |
 
+The commits after 0e75564 change only the documents, the datasheet and curve generators and their tests, and `python3 -m pytest tests` passed on a clean clone of the last of them; the sign-off run was not repeated.
+
 The longest bench is the droop at under 15 minutes, under the limit of 20. On a 2-core machine the run should take about 75 minutes, within its 120-minute limit; that was not measured. The stretch bench iip2_hold (about 16 minutes a corner), the beat fit, the spectrum, the curves and the crossings run outside CI.
 
 ## Status
