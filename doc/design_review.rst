@@ -144,14 +144,17 @@ Where nothing covers a finding yet, the table says so.
      - The droop at ss_cold had one recorded attempt.
      - serious
      - Two more attempts, at the cause (the MIM corner moves the input peak).
-     - The droop row, and the failure note "Droop at ss_cold from the MIM corner".
+     - The droop row (0.40 dB at ss_cold in the CI run of 0e75564, at a 5 ps step cap), the failure notes
+       "Droop at ss_cold from the MIM corner" (four attempts, the fourth Lg at 4.35 nH) and "Droop bench
+       read 0.05 dB low at its 10 ps step cap".
    * - V4
      - CI would pass 30 minutes once the extracted core runs, with 6 of each IIP2 bench's 10 minutes in
        DC offset sweeps that fell back to gmin stepping.
      - moderate
      - The buffer trips come from one slow transient ramp per seed (about 4 s against 12 s on the
-       schematic). On the extracted core a ramp takes about 12 s again, so the IIP2 benches stay at
-       10 minutes, and the whole CI run took 100 CPU minutes and 21 minutes on 8 cores.
+       schematic). On the extracted core a ramp takes about 8 s, so the IIP2 benches take 8 minutes.
+       With the model, the register and the faults in, the CI run of 0e75564 took 148 CPU minutes and
+       31.7 minutes on 8 cores, the model's 30 samples without their large-tone window.
      - The measured run times in the README. The droop keeps its 1.1 us record, because a coherent
        1 MHz bin needs a whole 1 us window and a least-squares fit over half a cycle moved the 1 MHz
        gain by 0.19 dB on the same record (droop at tt, schematic).

@@ -42,6 +42,8 @@ The word 100000 also injects nothing. Reset gives 000000.
 
 `python3 -m tidmix.flow` takes the register through the kit's OpenROAD flow on sky130hd (flow/config.mk) at a 50 ns clock. It prints the routing DRC, antenna and unrouted-net violations of the routed layout, and the worst setup and hold slack with a 5 % derate. The slow corner (ss, 1.60 V, 100 C) is timed with maximum RC and the fast corner (ff, 1.95 V, -40 C) with minimum RC, one corner at a time, on parasitics that OpenRCX extracts from the final database.
 
+The figures below are from the flow bench in the CI run of commit 0e75564 (routed layout, parasitics from OpenRCX).
+
 | figure | value |
 |---|---|
 | violations | 0 |
