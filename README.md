@@ -97,7 +97,7 @@ The model (model/tidmix_model.va, compiled by OpenVAF) is driven by the baseband
 
 The iip2_trim bench maps the chain's 20 MHz IM2 phasor at code 0 and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. It then runs the chain at that code and prints the model's predicted IM2 and its error. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
 
-`make beat-fit` found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
+`make beat-fit` (schematic, tt, circuits of 19b4fdc) found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (model on schematic parameters, run of c0a336c named in doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
 
 In the CI run of 0e75564 the worst of the 30 samples is seed 1 at +38.3 dBm, and the model's gain agrees with the transistors' within 0.03, 0.15 and 0.15 dB at tt, ss_cold and ff_hot (a_c 326, 302 and 347 mV). The samples leave compression out, since it moves their wanted tones by under 0.1 dB at -25 dBm. Diagnostic runs of the transistor chain at tt (extracted, not part of CI) put the model about 4 dB optimistic at seed 1 (+38.2 against +34.3 dBm): with the -25 dBm tones present, the share of the tail's IM2 that reaches the output differentially is 1.6 times the split that a 120 MHz tail current alone sees. At seed 2 the two agree within 5 %. The model carries no fifth-order term, so it does not see the product on the 20 MHz bin.
 
