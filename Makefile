@@ -6,7 +6,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 CORNER ?= tt
 BENCH ?= chain
 
-.PHONY: deps check test signoff main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves model model-gain beat-fit spectrum iip2-hold datasheet clean
+.PHONY: deps check test signoff worst-check main sim offsets same-offsets split netlists layout layout-png stability-no-miller crossings iip2-schematic im2-phase logic flow curves model model-gain model-corners worst-corners decomposition decomposition-seeds lobuf-area beat-fit spectrum iip2-hold datasheet clean
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -15,7 +15,7 @@ MODEL := build/model/tidmix_model.osdi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
-check: test signoff
+check: test signoff worst-check
 
 # what the targets need on a fresh machine: ngspice from Debian, numpy, scipy and pytest from PyPI
 deps:
@@ -33,6 +33,10 @@ test: deps $(MODEL)
 signoff: deps layout $(MODEL)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# the worst bench of the sign-off run must sit at the sample that the model bench ranks worst
+worst-check:
+	$(PYTHON) -m tidmix.model_bench check build/signoff/tidmix
+
 # whole chain at typical: untrimmed IIP2 and gain at the worst seed, small-signal gain and power
 main: deps
 	signoff sim $(CONFIG) iip2 --corner tt
@@ -47,9 +51,10 @@ iip2-schematic: deps
 sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# switch-pair and LO-buffer offsets of seeds 1 to 30, and the seed the IIP2 benches take
+# the DC offsets of seeds 1 to 30 at one corner and the seed they pick there (the benches pick at tt),
+# and with MODEL=folder of a model run their rank correlation with the model's b2
 offsets: deps
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.benches offsets
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.offsets $(MODEL)
 
 # the mismatch draw at one seed with the deck's sources set for DC and for the two-tone
 same-offsets: deps
@@ -79,7 +84,29 @@ $(MODEL): model/tidmix_model.va
 # the model's untrimmed IIP2 over the 30 mismatch samples at typical, and the worst of them
 model: deps layout $(MODEL)
 	signoff sim $(CONFIG) model -j 3
-	$(PYTHON) -m tidmix.model summary build/signoff/tidmix.sim.model/spec/model
+	$(PYTHON) -m tidmix.model_bench summary build/signoff/tidmix.sim.model/spec/model
+
+# the model's 30 samples at the slow and fast corners, kept out of CI for their CPU time
+model-corners: deps layout $(MODEL)
+	signoff sim $(CONFIG) model --corner ss_cold,ff_hot -j 6 --out build/signoff/model_corners
+	$(PYTHON) -m tidmix.model_bench summary build/signoff/model_corners/spec/model ss_cold
+	$(PYTHON) -m tidmix.model_bench summary build/signoff/model_corners/spec/model ff_hot
+
+# the model's worst sample on the transistors at the slow and fast corners, kept out of CI for their CPU time
+worst-corners: deps layout $(MODEL)
+	signoff sim $(CONFIG) worst --corner ss_cold,ff_hot -j 2 --out build/signoff/worst_corners
+
+# IM2 of seeds 1 to 8 on the extracted core with each block's mismatch off in turn, written to doc/decomposition_CORNER.md,
+# and the samples alone, written to doc/decomposition_seeds_CORNER.md
+decomposition: deps layout $(MODEL)
+	signoff sim curves/tidmix_curves.toml decomposition --corner $(CORNER)
+
+decomposition-seeds: deps layout $(MODEL)
+	signoff sim curves/tidmix_curves.toml decomposition_seeds --corner $(CORNER)
+
+# one-tone shifts of seeds 1 to 8 with the LO buffer's widths scaled, written to doc/lobuf_area_CORNER.md
+lobuf-area: deps layout
+	signoff sim curves/tidmix_curves.toml lobuf_area --corner $(CORNER)
 
 # the model's conversion gain against the transistors' at every corner
 model-gain: deps layout $(MODEL)
@@ -87,12 +114,12 @@ model-gain: deps layout $(MODEL)
 
 # IM2 against the beat at the IIP2 seed: b2_0, b2_m and f_m fitted at 5, 20 and 40 MHz, checked at 10 MHz
 beat-fit: deps $(MODEL)
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.trim beat-fit --jobs 3
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m tidmix.beat_fit --jobs 3
 
 # the model's close-spaced spectrum from fresh transistor runs, written to doc/spectrum.png and doc/spectrum.md
 spectrum: deps $(MODEL)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	SIGNOFF_CORNER=tt $(PYTHON) -m tidmix.trim spectrum --jobs 3
+	SIGNOFF_CORNER=tt $(PYTHON) -m tidmix.close_spectrum --jobs 3
 
 # the stretch row iip2_trimmed_corners, kept out of CI for its 32 CPU minutes
 iip2-hold: deps layout $(MODEL)

@@ -9,10 +9,10 @@ Vrf2 rf_mid 0 0 sin(0 2m 2.48g)
 
 .save v(if_p) v(if_n) v(rf_in) i(vdd)
 .csparam supply_v={vdd}
-.tran 1p 150n 98n 2p
+.tran 1p 90n 38n 2p
 .control
 run
-meas tran supply_a avg i(vdd) from=100n to=150n
+meas tran supply_a avg i(vdd) from=40n to=90n
 let power_mw = -supply_a*supply_v*1e3
 print power_mw
 wrdata chain.data v(if_p)-v(if_n) v(rf_in)

@@ -192,10 +192,100 @@ Where nothing covers a finding yet, the table says so.
      - moderate
      - Three beats, one below the corner, with a check beat.
      - ``make beat-fit`` (5, 20 and 40 MHz, 10 MHz kept out as the check) found no memory: 2.3 degrees and
-       4.1 % across the beats, 2.1 % off at the check. tests/test_trim.py covers the fit, its refusal of
+       4.1 % across the beats, 2.1 % off at the check. tests/test_beat_fit.py covers the fit, its refusal of
        beats all above the corner, and short or garbled records.
    * - W5
      - The CPU budget did not close on a 2-core machine.
      - serious
      - Offsets from a transient ramp, faults on short benches, the whole run measured.
      - The measured run times in the README.
+   * - X1
+     - The IIP2 seed has little IM2, so the trimmed row never exercises the trim.
+     - serious
+     - The specification's rule and rows stay; project rows at the model's worst sample of the 30, untrimmed
+       and trimmed with a code from the chain's own phasor.
+     - The rows worst_untrimmed and worst_trimmed of the worst bench in CI (tt); ``make worst-check`` fails
+       CI when the model bench ranks another sample worst than the one the worst bench ran.
+   * - X2
+     - The model's per-sample IM2 missed the transistors by -3.7 to +9.4 dB.
+     - serious
+     - Each sample's b2 from its one-tone shift (Z3).
+     - ``make decomposition`` prints the model against the chain at seeds 1 to 8 (doc/decomposition_tt.md,
+       _ss_cold.md, _ff_hot.md); the row worst_model_error in CI.
+   * - X3
+     - The worst sample had 3 dB of margin at ss_cold, and no row saw it.
+     - serious
+     - The model's 30 samples and the worst sample's transistor runs at ss_cold and ff_hot.
+     - ``make model-corners`` and ``make worst-corners``, outside CI for their CPU time, listed in
+       signoff/pending with their figures.
+   * - X4
+     - The model had no fifth-order term.
+     - moderate
+     - a5 |x|^4 xi in the model, fitted from the chain without mismatch.
+     - tests/test_fifth.py recovers a known a5 from synthetic records and from the compiled model; the worst
+       bench and the decomposition carry a5. The 30-sample bench leaves it out (signoff/pending).
+   * - X5
+     - CI used 148 of its 150 CPU minutes with one mode.
+     - serious
+     - Seed pick from DC sweeps, a shorter chain bench, the corner runs of the new rows in make targets.
+     - The measured run times in the README.
+   * - X6
+     - trim.py was a grab-bag, and three modules imported in a circle.
+     - minor
+     - One module a job (trim, hold, beat_fit, close_spectrum, model, model_blocks, model_bench, seeds);
+       imports go one way.
+     - Reading the package; nothing imports tidmix.benches.
+   * - Y1
+     - The IM2 sum left out the term that dominates.
+     - serious
+     - The decomposition with each block's mismatch turned off in turn, and the one-tone shift in place of
+       a sum of offsets.
+     - ``make decomposition`` (tt); tests/test_decompose.py checks that the switch goes off inside one
+       block only.
+   * - Y2
+     - A trim code from the sum could not hold +50 dBm at the worst sample.
+     - serious
+     - Every trimmed row takes b2 from the chain's own code-0 phasor less the chain's phasor without
+       mismatch, so the code cancels b2 + b2_trim and not the fifth-order product.
+     - The iip2_trim and worst benches; tests/test_trim.py (the code with the floor taken off, and the
+       prediction with it put back).
+   * - Y4
+     - The droop could not fit its planned CPU time.
+     - serious
+     - The droop is budgeted at its measured cost; the project's corner runs went to make targets.
+     - The measured run times in the README.
+   * - Y5
+     - The IIP2 and model runs were undercounted and depended on each other.
+     - serious
+     - Each bench runs what it needs (the worst bench its own run without mismatch); every run counted.
+     - The README's table of run times.
+   * - Z1
+     - Per-sample transients were budgeted far below their cost.
+     - serious
+     - Seed pick from DC sweeps at tt; per-sample transients only in the model and worst benches; the
+       corner runs of the 30 samples in a make target.
+     - The measured run times in the README; signoff/pending.
+   * - Z2
+     - The worst sample might lie outside the array's reach.
+     - serious, not confirmed
+     - The share of full scale that the code uses is printed beside the trimmed row.
+     - full_scale_pct of the worst bench in CI.
+   * - Z3
+     - An LO-only split cannot hold the model within 1.5 dB.
+     - serious
+     - Each sample's b2 from the output's one-tone shift less the run without mismatch.
+     - tests/test_onetone.py (a known shift in either order of the runs, truncated and garbled records);
+       the model bench; ``make decomposition``.
+   * - Z4
+     - The corner rows rested on a method checked only at tt.
+     - serious
+     - The decomposition also at ss_cold and ff_hot, with the model's error at each seed.
+     - ``make decomposition CORNER=ss_cold`` and ``CORNER=ff_hot`` (doc/decomposition_ss_cold.md and
+       doc/decomposition_ff_hot.md).
+   * - Z5
+     - The specification's seed was no longer one fixed seed.
+     - serious
+     - One seed, picked at tt in every bench from DC sweeps that take in every LO stage's trip point.
+       Drive is left out; tidmix/offsets.py says why.
+     - tidmix/seeds.py turns every bench's header to tt for the pick; tests/test_offsets.py and
+       tests/test_selection.py; ``make offsets CORNER=...`` prints a corner's own pick for information.

@@ -109,9 +109,9 @@ proc stage {chain index nfet_w pfet_count x0 output} {
 }
 
 proc chain {name input output} {
-    global nfet_top pfet_bottom stage_step pitch
+    global nfet_top pfet_bottom stage_step pitch right
     set x 1.5
-    foreach index {1 2 3 4} nfet_w {2 2 4 3} pfet_count {1 1 2 5} net [list ${name}1 ${name}2 ${name}3 $output] {
+    foreach index {1 2 3 4} nfet_w {4 4 4 3} pfet_count {2 2 2 5} net [list ${name}1 ${name}2 ${name}3 $output] {
         stage $name $index $nfet_w $pfet_count $x $net
         set x [expr {$x + ($pfet_count - 1) * $pitch + $stage_step}]
     }
@@ -119,10 +119,13 @@ proc chain {name input output} {
 
     # vdd rail and pfet well
     set pfet_y [expr {$pfet_bottom + 2.74}]
-    rect metal1 0 [expr {$pfet_y + 2.9}] 18.6 [expr {$pfet_y + 3.7}]
-    rect nwell 0.4 [expr {$pfet_bottom - 0.18}] 17.0 [expr {$pfet_y + 2.92}]
-    via 17.9 [expr {$pfet_y + 3.0}] 18.5 [expr {$pfet_y + 3.6}]
+    rect metal1 0 [expr {$pfet_y + 2.9}] [expr {$right + 18.6}] [expr {$pfet_y + 3.7}]
+    rect nwell 0.4 [expr {$pfet_bottom - 0.18}] [expr {$right + 17.0}] [expr {$pfet_y + 2.92}]
+    via [expr {$right + 17.9}] [expr {$pfet_y + 3.0}] [expr {$right + 18.5}] [expr {$pfet_y + 3.6}]
 }
+
+# the two-finger first stages push the last stage, the rails and the well right by two pitches
+set right [expr {2 * $pitch}]
 
 # chains mirrored about the vss rail, so each stage sits across from its twin
 set mirror 0
@@ -132,9 +135,9 @@ chain n lo_n gn
 set mirror 0
 
 # shared vss rail, vdd rails joined at the right edge
-rect metal1 0 -0.5 18.6 0.5
+rect metal1 0 -0.5 [expr {$right + 18.6}] 0.5
 set vdd_y [expr {$pfet_bottom + 2.74 + 3.7}]
-rect metal2 17.9 [expr {-$vdd_y}] 18.5 $vdd_y
+rect metal2 [expr {$right + 17.9}] [expr {-$vdd_y}] [expr {$right + 18.5}] $vdd_y
 
 tag vdd metal1 0.2 [expr {$vdd_y - 0.6}] 0.4 [expr {$vdd_y - 0.2}]
 tag vss metal1 0.2 -0.2 0.4 0.2

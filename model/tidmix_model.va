@@ -1,4 +1,4 @@
-// tidmix baseband-equivalent model: gain, compression, IM2 with memory and trim, one output pole
+// tidmix baseband-equivalent model: gain, compression, fifth order, IM2 with memory and trim, one output pole
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -10,6 +10,7 @@ module tidmix_model(xi, xq, out_p, out_n);
 
     parameter real gain = 1.0;
     parameter real a_c = 1.0 from (0:inf);
+    parameter real a5 = 0.0;
     parameter real b2_0 = 0.0;
     parameter real b2_m = 0.0;
     parameter real f_m = 1e6 from (0:inf);
@@ -30,12 +31,13 @@ module tidmix_model(xi, xq, out_p, out_n);
     // bench load on each side costs 0.001 dB.
     localparam real r_out = 1.0;
 
-    real power, trim, wanted;
+    real power, trim, wanted, fifth;
     integer size;
 
     analog begin
         power = V(xi) * V(xi) + V(xq) * V(xq);
         wanted = gain * V(xi) * (1.0 - power / (a_c * a_c));
+        fifth = a5 * power * power * V(xi);
 
         // trim injection
         size = (code < 0) ? -code : code;
@@ -53,7 +55,7 @@ module tidmix_model(xi, xq, out_p, out_n);
         I(envelope) <+ ddt(V(envelope)) / (`M_TWO_PI * f_m);
 
         // output pole
-        I(summed) <+ V(summed) - (wanted + (b2_0 + trim) * power + b2_m * V(envelope));
+        I(summed) <+ V(summed) - (wanted + fifth + (b2_0 + trim) * power + b2_m * V(envelope));
         I(summed) <+ ddt(V(summed)) / (`M_TWO_PI * f_out);
 
         // symmetric drive about ground

@@ -37,6 +37,81 @@ def test_unknown_corner_fails():
         header.by_hand("nokit")
 
 
+SAMPLE = """* tt sample 4
+.param MC_MM_SWITCH=1
+.include /kit/models_fet.spice
+.option seed=4
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_sampled_header_from_signoff():
+    assert ".option seed=4" in header.sampled(SAMPLE, 4, from_signoff=True)
+    assert ".param MC_MM_SWITCH=0" in header.plain(SAMPLE)
+
+
+@pytest.mark.parametrize("text", [SAMPLE.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"), SAMPLE.replace("seed=4", "seed=5"),
+                                  SAMPLE.replace(".param MC_MM_SWITCH=1\n", ""), SAMPLE + ".option seed=4\n"])
+def test_sampled_header_that_does_not_draw_this_sample_fails(text):
+    with pytest.raises(header.HeaderError):
+        header.sampled(text, 4, from_signoff=True)
+
+
+def test_header_by_hand_is_seeded():
+    text = header.sampled(SAMPLE.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=4", "seed=1"), 9, from_signoff=False)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=9" in text
+
+
+SS_COLD = """* ss_cold
+.param MC_MM_SWITCH=1
+.include /kit/combined/continuous/parameters_fet_ss.spice
+.include /kit/combined/continuous/parameters_res_high.spice
+.include /kit/combined/continuous/parameters_cap_high.spice
+.include /kit/combined/continuous/models_fet.spice
+.include /kit/combined/corners/ss.spice
+.include /kit/combined/corners/ss/specialized_cells.spice
+.include /kit/combined/rescap/res_high__cap_high.spice
+.include /kit/combined/rescap/res_high__cap_high__lin.spice
+.option seed=14 reltol=1e-4
+.temp -40
+.param vdd=1.71
+"""
+
+TT = """* ss_cold
+.param MC_MM_SWITCH=1
+.include /kit/combined/continuous/parameters_fet_tt.spice
+.include /kit/combined/continuous/parameters_res_nom.spice
+.include /kit/combined/continuous/parameters_cap_nom.spice
+.include /kit/combined/continuous/models_fet.spice
+.include /kit/combined/corners/tt.spice
+.include /kit/combined/corners/tt/specialized_cells.spice
+.include /kit/combined/rescap/res_typical__cap_typical.spice
+.include /kit/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=14 reltol=1e-4
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_typical_header_swaps_process_passives_temperature_and_supply():
+    assert header.typical_header(SS_COLD) == TT
+    assert header.typical_header(SS_COLD.replace("ss", "ff").replace("high", "low")) == TT.replace("* ss_cold", "* ff_cold")
+
+
+@pytest.mark.parametrize("line", [".temp -40\n", ".param vdd=1.71\n",
+                                  ".include /kit/combined/corners/ss.spice\n",
+                                  ".include /kit/combined/rescap/res_high__cap_high__lin.spice\n"])
+def test_typical_header_without_a_corner_line_fails(line):
+    with pytest.raises(header.HeaderError):
+        header.typical_header(SS_COLD.replace(line, ""))
+
+
+def test_typical_header_with_a_corner_line_twice_fails():
+    with pytest.raises(header.HeaderError):
+        header.typical_header(SS_COLD + ".temp 85\n")
+
+
 FAILED_OP = """Circuit: tidmix iip2
 Warning: Dynamic gmin stepping failed
 Warning: source stepping failed

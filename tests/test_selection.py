@@ -1,10 +1,10 @@
 import pytest
 
-from tidmix import chain, corr
+from tidmix import chain, corr, offsets
 
 
 def rows(*totals):
-    return [chain.Offsets(seed, lo, switch) for seed, (lo, switch) in enumerate(totals, start=1)]
+    return [offsets.Row(seed, (lo, 0.0, 0.0, 0.0), switch) for seed, (lo, switch) in enumerate(totals, start=1)]
 
 
 def test_worst_seed_is_the_largest_skew_in_either_order():

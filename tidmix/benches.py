@@ -1,53 +1,21 @@
-"""Command benches of the whole chain: IIP2 at the worst seed, the trim search, the offset table.
+"""Command benches of the whole chain: IIP2 at the IIP2 seed, the trim search, the crossings and the same-sample check.
 
-    python3 -m tidmix.benches iip2 | iip2_trim | crossing | offsets | same_offsets
+    python3 -m tidmix.benches iip2 | iip2_trim | crossing | same_offsets
 
 Inside a sign-off run the header, netlist, corner and folder come from signoff's environment;
 run by hand (make), the header is written for SIGNOFF_CORNER (default tt) and the folder is
 build/runs/NAME.
 """
 
-import os
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import chain, model, trim
 from . import header as headers
-from . import ngspice, spectrum
-
-VDD = {"tt": 1.8, "ss_cold": 1.71, "ff_hot": 1.89}
-
-
-def setting():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", VDD.get(corner, 0)))
-    if vdd <= 0:
-        raise headers.HeaderError(f"unknown corner {corner!r} and no SIGNOFF_VDD")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or chain.ROOT / "build" / "runs" / corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    return headers.current(), chain.netlist(), folder, vdd
-
-
-def pick_seed(text, cells, folder, vdd):
-    table = chain.offset_table(text, cells, folder / "offsets", vdd)
-    for row in table:
-        print(f"offsets seed {row.seed:2d}: lo {row.lo_skew_ps:+.4f} ps, switch {row.switch_skew_ps:+.4f} ps, total {row.total_ps:+.4f} ps")
-    worst = chain.worst_seed(table)
-    print(f"seed = {worst.seed}")
-    print(f"lo_skew_ps = {worst.lo_skew_ps:.5f}")
-    print(f"switch_skew_ps = {worst.switch_skew_ps:.5f}")
-    return worst.seed
-
-
-def report(result, prefix=""):
-    print(f"{prefix}iip2_dbm = {result.iip2_dbm:.3f}")
-    print(f"{prefix}gain_db = {result.gain_db:.3f}")
-    print(f"{prefix}switch_margin_v = {result.switch_margin_v:.4f}")
-    print(f"{prefix}gm_margin_v = {result.gm_margin_v:.4f}")
-    print(f"{prefix}lo_crossing_v = {result.lo_crossing_v:.4f}")
-    print(f"{prefix}supply_ma = {result.supply_ma:.4f}")
+from . import ngspice, offsets, spectrum
+from .seeds import pick_seed, report, setting
 
 
 def iip2():
@@ -59,7 +27,11 @@ def iip2():
 def iip2_trim():
     text, cells, folder, vdd = setting()
     seed = pick_seed(text, cells, folder, vdd)
-    choice = trim.choose(text, cells, folder, seed, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(trim.no_mismatch, text, cells, folder),
+                pool.submit(chain.two_tone, text, cells, folder, seed, 0, name="code0")]
+        (nominal, _), untrimmed = (run.result() for run in runs)
+    choice = trim.choose(text, cells, folder, seed, vdd, untrimmed, floor=nominal.im2)
     trim.report_choice(choice)
     trimmed = trim.trimmed_run(text, cells, folder, seed, choice)
     trim.report_trimmed(choice, trimmed)
@@ -79,11 +51,6 @@ def crossing():
         print(f"{name}gm_margin_v = {result.gm_margin_v:.4f}")
 
 
-def offsets():
-    text, cells, folder, vdd = setting()
-    pick_seed(text, cells, folder, vdd)
-
-
 def same_offsets(seed=7):
     """The mismatch draw at one seed is the same whether the deck's sources are set for DC or two-tone."""
     text, cells, folder, vdd = setting()
@@ -91,7 +58,7 @@ def same_offsets(seed=7):
     analysis = ".control\nop\n" + "\n".join(f"print {probe}[delvto]" for probe in probes) + "\n.endc"
     seeded = headers.seeded(text, seed)
     found = []
-    for name, sources in (("dc", chain.ramp_sources()), ("two_tone", chain.two_tone_sources(-25.0, 0))):
+    for name, sources in (("dc", offsets.dc_sources()), ("two_tone", chain.two_tone_sources(-25.0, 0))):
         deck = chain.chain_deck(seeded, cells, sources, analysis, f"draws with {name} sources, seed {seed}")
         log = ngspice.run(deck, folder / "same_offsets", name)
         found.append([ngspice.values(log)[f"{probe}[delvto]".lower()] for probe in probes])
@@ -104,8 +71,7 @@ def same_offsets(seed=7):
 
 
 def main(argv):
-    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "crossing": crossing, "offsets": offsets,
-                "same_offsets": same_offsets}
+    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "crossing": crossing, "same_offsets": same_offsets}
     if len(argv) != 2 or argv[1] not in commands:
         sys.exit(f"usage: python3 -m tidmix.benches {'|'.join(commands)}")
     try:

@@ -152,55 +152,6 @@ def two_tone_sources(tone_dbm, code, tones=TONES):
     ])
 
 
-# The trip points come from one slow transient ramp of both LO inputs, not from DC sweeps: with
-# the kit's compatibility mode every DC point fell back to gmin stepping. The ramp moves 4.5 mV a
-# nanosecond, so the buffers' own delay shifts both trips alike by well under a millivolt. The trip
-# is read at the second stage's output, where two stages leave a slope that interpolates well.
-RAMP_FROM, RAMP_TO = 0.45, 1.35
-RAMP_HOLD, RAMP_TIME, TOP_HOLD = 20e-9, 200e-9, 60e-9
-
-
-def ramp_sources():
-    """Both LO inputs follow one slow ramp from below to above the buffers' trip, then sit at vdd."""
-    top = RAMP_HOLD + RAMP_TIME
-    return "\n".join([
-        "Vrf rf_source 0 0",
-        f"Vlop lo_p_source 0 pwl(0 {RAMP_FROM} {RAMP_HOLD:g} {RAMP_FROM} {top:g} {RAMP_TO} {top + 5e-9:g} {{vdd}}"
-        f" {top + 5e-9 + TOP_HOLD:g} {{vdd}})",
-        "Elon lo_n_source 0 lo_p_source 0 1",
-        trim_sources(0),
-    ])
-
-
-def offset_analysis(vdd, switch):
-    end = RAMP_HOLD + RAMP_TIME + 5e-9 + TOP_HOLD
-    return "\n".join([
-        f".save v(lo_p_source) v(xtop.xlobuf.p2) v(xtop.xlobuf.n2) v(xtop.out_p) v(xtop.out_n) {switch}[gm] {switch}[id]",
-        f".tran 0.05n {end:g} 0 0.1n",
-        ".control",
-        "run",
-        f"meas tran trip_p find v(lo_p_source) when v(xtop.xlobuf.p2)={vdd / 2:.6f} cross=1",
-        f"meas tran trip_n find v(lo_p_source) when v(xtop.xlobuf.n2)={vdd / 2:.6f} cross=1",
-        f"meas tran out_p_high avg v(xtop.out_p) from={end - 10e-9:g} to={end:g}",
-        f"meas tran out_n_high avg v(xtop.out_n) from={end - 10e-9:g} to={end:g}",
-        f"meas tran switch_gm find {switch}[gm] at={end:g}",
-        f"meas tran switch_id find {switch}[id] at={end:g}",
-        "print trip_p trip_n out_p_high out_n_high switch_gm switch_id",
-        ".endc",
-    ])
-
-
-@dataclass
-class Offsets:
-    seed: int
-    lo_skew_ps: float
-    switch_skew_ps: float
-
-    @property
-    def total_ps(self):
-        return self.lo_skew_ps + self.switch_skew_ps
-
-
 def lo_skew(trip_p, trip_n, vdd):
     """Gain in switch p's on-time per LO edge from the two buffer chains' input trip points.
 
@@ -217,21 +168,6 @@ def switch_skew(split, gm_over_id, vdd):
     and the gates move at the bench LO's edge rate.
     """
     return 2 * split / gm_over_id / (vdd / EDGE)
-
-
-def offsets(header_text, cells, folder, seed, vdd):
-    """Switch-pair and LO-buffer offsets at one seed, as equivalent skew of the LO crossing."""
-    analysis = offset_analysis(vdd, probes(cells)["switch_p"])
-    deck = chain_deck(headers.seeded(header_text, seed), cells, ramp_sources(), analysis, f"offsets seed {seed}")
-    found = ngspice.values(ngspice.run(deck, folder, f"offsets_{seed}"))
-    drop_p, drop_n = vdd - found["out_p_high"], vdd - found["out_n_high"]
-    split = (drop_p - drop_n) / (drop_p + drop_n)
-    return Offsets(seed, lo_skew(found["trip_p"], found["trip_n"], vdd) * 1e12,
-                   switch_skew(split, found["switch_gm"] / found["switch_id"], vdd) * 1e12)
-
-
-def offset_table(header_text, cells, folder, vdd, seeds=SEEDS):
-    return [offsets(header_text, cells, folder, seed, vdd) for seed in seeds]
 
 
 def worst_seed(table):

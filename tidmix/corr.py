@@ -10,8 +10,6 @@ import cmath
 import math
 from pathlib import Path
 
-import numpy as np
-
 from . import chain, ngspice, spectrum
 
 BITS = [1, 2, 4, 8, 16]

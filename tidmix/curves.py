@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import benches, chain, ngspice, post, spectrum
+from . import chain, ngspice, post, seeds, spectrum
 from .chain import ROOT
 
 CONFIG = "curves/tidmix_curves.toml"
@@ -57,7 +57,7 @@ def gain_curves(folder):
 
 def offset():
     """Differential DC output at codes 0, +31 and -31, no mismatch, -50 dBm tones."""
-    text, cells, folder, vdd = benches.setting()
+    text, cells, folder, vdd = seeds.setting()
     levels = {}
     for code in (0, 31, -31):
         result = chain.two_tone(text, cells, folder, 0, code, tone_dbm=-50.0, name=f"code{code:+d}")

@@ -16,12 +16,11 @@ that mismatch makes. Variants are diagnostic copies of tidmix_top; they are neve
 import argparse
 import cmath
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, chain, corr, ngspice, spectrum
+from . import chain, corr, ngspice, seeds, spectrum
 from . import header as headers
 
 LOW_IF = 60e6
@@ -119,9 +118,9 @@ def main(argv):
     if any(beat <= 0 or beat >= 200e6 for beat in beats):
         raise ValueError("beats must lie between 0 and 200 MHz")
 
-    header_text, cells, folder, vdd = benches.setting()
+    header_text, cells, folder, vdd = seeds.setting()
     folder = folder / "memory"
-    seed = options.seed or benches.pick_seed(header_text, cells, folder, vdd)
+    seed = options.seed or seeds.pick_seed(header_text, cells, folder, vdd)
     print(f"seed = {seed}")
     loads = {beat: load_phase(header_text, cells, folder / "load", beat) for beat in beats}
 

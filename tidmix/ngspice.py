@@ -49,7 +49,11 @@ def run(deck_text, folder, name, minutes=20):
     deck.write_text(deck_text)
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        # Replaced whole, never rewritten in place: a run starting beside another in the same folder
+        # could read a half-written file and fall out of the compatibility mode, which draws another sample.
+        spare = folder / f".spiceinit.{name}"
+        spare.write_text(SPICEINIT)
+        spare.replace(folder / ".spiceinit")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment["OMP_NUM_THREADS"] = "1"
     try:

@@ -11,28 +11,30 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import ngspice, spectrum
 
 LO = 2.40e9
 SETTLE = 100e-9
+
+# The small-signal gain and the supply current hold within 0.0001 dB and 0.0001 mW from 40 ns on at
+# every corner (one 150 ns run a corner, extracted core), so the chain deck stops at 90 ns.
+CHAIN_SETTLE = 40e-9
 
 # The droop deck runs 1.1 us at a 5 ps step cap, within 0.015 dB of a 2 ps cap in the droop at
 # ss_cold (the 10 ps cap of earlier runs read it 0.05 dB low).
 DROOP_STEP = 5e-12
 
 
-def pin_gain(time, output, pin, intermediate, window, max_step=2e-12):
+def pin_gain(time, output, pin, intermediate, window, max_step=2e-12, start=SETTLE):
     """Conversion gain in dB from the RF pin phasor at LO + f to the differential output at f."""
-    out = spectrum.phasors(time, output, SETTLE, window, intermediate, max_step)
-    rf = spectrum.phasors(time, pin, SETTLE, window, [LO + f for f in intermediate], max_step)
+    out = spectrum.phasors(time, output, start, window, intermediate, max_step)
+    rf = spectrum.phasors(time, pin, start, window, [LO + f for f in intermediate], max_step)
     return [spectrum.db(a / b) for a, b in zip(out, rf)]
 
 
 def chain(folder):
     time, (output, pin) = spectrum.read_wrdata(folder / "chain.data", 2)
-    gain_60, gain_80 = pin_gain(time, output, pin, [60e6, 80e6], 50e-9)
+    gain_60, gain_80 = pin_gain(time, output, pin, [60e6, 80e6], 50e-9, start=CHAIN_SETTLE)
     print(f"gain_60_db = {gain_60:.4f}")
     print(f"gain_80_db = {gain_80:.4f}")
     print(f"gain_db = {min(gain_60, gain_80):.4f}")
