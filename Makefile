@@ -33,7 +33,7 @@ test: deps $(MODEL)
 signoff: deps layout $(MODEL)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the worst bench of the sign-off run must sit at the sample that the model bench ranks worst
+# the worst sample of the bench iip2_trim must be the one that the model bench of the same run ranks worst
 worst-check:
 	$(PYTHON) -m tidmix.model_bench check build/signoff/tidmix
 
@@ -94,7 +94,7 @@ model-corners: deps layout $(MODEL)
 
 # the model's worst sample on the transistors at the slow and fast corners, kept out of CI for their CPU time
 worst-corners: deps layout $(MODEL)
-	signoff sim $(CONFIG) worst --corner ss_cold,ff_hot -j 2 --out build/signoff/worst_corners
+	signoff sim curves/tidmix_curves.toml worst --corner ss_cold,ff_hot -j 2 --out build/signoff/worst_corners
 
 # IM2 of seeds 1 to 8 on the extracted core with each block's mismatch off in turn, written to doc/decomposition_CORNER.md,
 # and the samples alone, written to doc/decomposition_seeds_CORNER.md

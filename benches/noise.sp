@@ -37,7 +37,7 @@ let load_out = noise3.onoise_spectrum^2
 let pin_per_emf = mag(v(rf_in))
 print rf_source_density rf_chain load_out pin_per_emf
 save v(if_p) v(if_n) v(rf_in)
-tran 1p 126n 98n 5p
+tran 1p 66n 38n 5p
 wrdata noise.data v(if_p)-v(if_n) v(rf_in)
 .endc
 .end

@@ -204,8 +204,9 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - The specification's rule and rows stay; project rows at the model's worst sample of the 30, untrimmed
        and trimmed with a code from the chain's own phasor.
-     - The rows worst_untrimmed and worst_trimmed of the worst bench in CI (tt); ``make worst-check`` fails
-       CI when the model bench ranks another sample worst than the one the worst bench ran.
+     - The rows worst_untrimmed and worst_trimmed, printed by the iip2_trim bench in CI (tt);
+       ``make worst-check`` fails CI when the model bench ranks another sample worst than the one that
+       bench ran.
    * - X2
      - The model's per-sample IM2 missed the transistors by -3.7 to +9.4 dB.
      - serious
@@ -222,8 +223,8 @@ Where nothing covers a finding yet, the table says so.
      - The model had no fifth-order term.
      - moderate
      - a5 |x|^4 xi in the model, fitted from the chain without mismatch.
-     - tests/test_fifth.py recovers a known a5 from synthetic records and from the compiled model; the worst
-       bench and the decomposition carry a5. The 30-sample bench leaves it out (signoff/pending).
+     - tests/test_fifth.py recovers a known a5 from synthetic records and from the compiled model; the
+       worst-sample rows and the decomposition carry a5. The 30-sample bench leaves it out (signoff/pending).
    * - X5
      - CI used 148 of its 150 CPU minutes with one mode.
      - serious
@@ -247,7 +248,7 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Every trimmed row takes b2 from the chain's own code-0 phasor less the chain's phasor without
        mismatch, so the code cancels b2 + b2_trim and not the fifth-order product.
-     - The iip2_trim and worst benches; tests/test_trim.py (the code with the floor taken off, and the
+     - The iip2_trim bench, for both of its samples; tests/test_trim.py (the code with the floor taken off, and the
        prediction with it put back).
    * - Y4
      - The droop could not fit its planned CPU time.
@@ -257,19 +258,20 @@ Where nothing covers a finding yet, the table says so.
    * - Y5
      - The IIP2 and model runs were undercounted and depended on each other.
      - serious
-     - Each bench runs what it needs (the worst bench its own run without mismatch); every run counted.
+     - Each bench runs what it needs; the iip2_trim bench runs the chain without mismatch once for both
+       of its samples; every run counted.
      - The README's table of run times.
    * - Z1
      - Per-sample transients were budgeted far below their cost.
      - serious
-     - Seed pick from DC sweeps at tt; per-sample transients only in the model and worst benches; the
+     - Seed pick from DC sweeps at tt; per-sample transients only in the model and trim benches; the
        corner runs of the 30 samples in a make target.
      - The measured run times in the README; signoff/pending.
    * - Z2
      - The worst sample might lie outside the array's reach.
      - serious, not confirmed
      - The share of full scale that the code uses is printed beside the trimmed row.
-     - full_scale_pct of the worst bench in CI.
+     - worst_full_scale_pct of the iip2_trim bench in CI.
    * - Z3
      - An LO-only split cannot hold the model within 1.5 dB.
      - serious

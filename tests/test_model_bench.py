@@ -56,17 +56,17 @@ def write_run(run, worst_text, lowest=4):
     samples.mkdir(parents=True)
     write_samples(samples, {seed: f"iip2_untrimmed_dbm = {30.0 if seed == lowest else 45.0 + seed}" for seed in range(1, 31)})
     if worst_text is not None:
-        (run / "spec" / "worst" / "tt").mkdir(parents=True)
-        (run / "spec" / "worst" / "tt" / "command.log").write_text(worst_text)
+        (run / "spec" / "iip2_trim" / "tt").mkdir(parents=True)
+        (run / "spec" / "iip2_trim" / "tt" / "command.log").write_text(worst_text)
 
 
 def test_worst_bench_at_the_model_worst_passes(tmp_path, capsys):
-    write_run(tmp_path, "seed = 4\niip2_untrimmed_dbm = 33.0\n")
+    write_run(tmp_path, "seed = 9\nworst_seed = 4\nworst_iip2_untrimmed_dbm = 33.0\n")
     model_bench.check(tmp_path)
     assert "model_worst_seed = 4" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text", ["seed = 1\n", "seed = 4\nseed = 4\n", "no seed here\n", None])
+@pytest.mark.parametrize("text", ["worst_seed = 1\n", "worst_seed = 4\nworst_seed = 4\n", "seed = 4\n", None])
 def test_worst_bench_elsewhere_or_unread_fails(tmp_path, text):
     write_run(tmp_path, text)
     with pytest.raises(model.ModelError):

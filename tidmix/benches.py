@@ -8,11 +8,10 @@ build/runs/NAME.
 """
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import chain, model, trim
+from . import chain, model, trim, worst
 from . import header as headers
 from . import ngspice, offsets, spectrum
 from .seeds import pick_seed, report, setting
@@ -24,18 +23,16 @@ def iip2():
     report(chain.two_tone(text, cells, folder, seed, 0))
 
 
-def iip2_trim():
+def iip2_trim(worst_seed):
+    """The IIP2 seed trimmed with the model's code, and beside it the sample that the model ranks worst."""
     text, cells, folder, vdd = setting()
     seed = pick_seed(text, cells, folder, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(trim.no_mismatch, text, cells, folder),
-                pool.submit(chain.two_tone, text, cells, folder, seed, 0, name="code0")]
-        (nominal, _), untrimmed = (run.result() for run in runs)
-    choice = trim.choose(text, cells, folder, seed, vdd, untrimmed, floor=nominal.im2)
+    found = worst.trim_samples(text, cells, folder, vdd, sorted({seed, worst_seed}), worst_seed)
+    choice, trimmed = found.samples[seed]
     trim.report_choice(choice)
-    trimmed = trim.trimmed_run(text, cells, folder, seed, choice)
     trim.report_trimmed(choice, trimmed)
     report(trimmed)
+    worst.report_worst(found, worst_seed, folder, prefix="worst_")
 
 
 def crossing():
@@ -71,11 +68,14 @@ def same_offsets(seed=7):
 
 
 def main(argv):
-    commands = {"iip2": iip2, "iip2_trim": iip2_trim, "crossing": crossing, "same_offsets": same_offsets}
-    if len(argv) != 2 or argv[1] not in commands:
-        sys.exit(f"usage: python3 -m tidmix.benches {'|'.join(commands)}")
+    commands = {"iip2": iip2, "crossing": crossing, "same_offsets": same_offsets}
     try:
-        commands[argv[1]]()
+        if len(argv) == 4 and argv[1] == "iip2_trim" and argv[2] == "--worst" and argv[3].isdigit() and int(argv[3]) > 0:
+            iip2_trim(int(argv[3]))
+        elif len(argv) == 2 and argv[1] in commands:
+            commands[argv[1]]()
+        else:
+            sys.exit("usage: python3 -m tidmix.benches iip2 | iip2_trim --worst SEED | crossing | same_offsets")
     except (ngspice.SimulationError, spectrum.RecordError, headers.HeaderError, model.ModelError, KeyError, ValueError) as error:
         sys.exit(f"error: {type(error).__name__}: {error}")
 

@@ -108,6 +108,7 @@ def area(seeds, scales, jobs_at_once):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = results_folder(corner) / "area"
     variants = {"lobuf_1": cells_with_lobuf(cells, 1, (), folder)}
+    started = close_spectrum.describe_run()
     for scale, stages in scales:
         variants[f"lobuf_{scale:g}_{''.join(map(str, stages))}"] = cells_with_lobuf(cells, scale, stages, folder)
 
@@ -122,7 +123,7 @@ def area(seeds, scales, jobs_at_once):
     work = [(variant, seed) for variant in variants for seed in seeds]
     with ThreadPoolExecutor(max_workers=max(1, jobs_at_once)) as pool:
         results = dict(pool.map(one, work))
-    saved = {"corner": corner, "seeds": list(seeds), "variants": list(variants), "results": results}
+    saved = {"corner": corner, "seeds": list(seeds), "variants": list(variants), "run": started, "results": results}
     (folder / "results.json").write_text(json.dumps(saved, indent=1))
     print(f"results = {folder / 'results.json'}")
     area_table()
@@ -144,7 +145,7 @@ def area_table():
     seeds = saved["seeds"]
     text = f"""# LO buffer area against the one-tone shift at {corner}
 
-This page is written by `make lobuf-area CORNER={corner}` and is not edited by hand. Run: {close_spectrum.describe_run()}, on the extracted core with the schematic LO buffer in place of the drawn one, seeds {seeds[0]} to {seeds[-1]}.
+This page is written by `make lobuf-area CORNER={corner}` and is not edited by hand. Run: {saved.get('run') or close_spectrum.describe_run()}, on the extracted core with the schematic LO buffer in place of the drawn one, seeds {seeds[0]} to {seeds[-1]}.
 
 Each variant scales the widths of the named stages of both chains (lobuf_2_34 doubles stages 3 and 4), with the junctions to match. The kit draws the same normalised mismatch for each device at a seed, so the variants differ only in the spread that the device area gives it.
 
@@ -159,8 +160,12 @@ Shifts per seed (uV):
     print(text)
 
 
-def jobs(seeds, blocks):
+def jobs(seeds, blocks, kinds=("two_tone", "shift")):
     """Every run of the table: the sample runs, then the same without mismatch."""
+    return [job for job in every_job(seeds, blocks) if job[0] in kinds]
+
+
+def every_job(seeds, blocks):
     work = []
     for seed in seeds:
         work.append(("two_tone", seed, "all"))
@@ -173,12 +178,13 @@ def key(kind, seed, variant):
     return f"{kind}:{variant}:{seed}"
 
 
-def run(seeds, blocks, jobs_at_once):
+def run(seeds, blocks, jobs_at_once, kinds=("two_tone", "shift")):
     header_text, cells = headers.current(), chain.netlist()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = results_folder(corner, bool(blocks))
     folder.mkdir(parents=True, exist_ok=True)
     variants = {"all": cells, **{f"{block}_off": cells_without(cells, block, folder) for block in blocks}}
+    started = close_spectrum.describe_run()
 
     def one(item):
         kind, seed, variant = item
@@ -192,8 +198,14 @@ def run(seeds, blocks, jobs_at_once):
         return key(*item), found
 
     with ThreadPoolExecutor(max_workers=max(1, jobs_at_once)) as pool:
-        results = dict(pool.map(one, jobs(seeds, blocks)))
-    saved = {"corner": corner, "seeds": list(seeds), "blocks": list(blocks), "results": results}
+        results = dict(pool.map(one, jobs(seeds, blocks, kinds)))
+    if set(kinds) != {"two_tone", "shift"}:
+        # a rerun of some kinds keeps the other runs of the saved table, and says so
+        saved = json.loads((folder / "results.json").read_text())
+        saved["results"].update(results)
+        saved["run"] = f"{saved.get('run', 'an earlier run')}; {', '.join(kinds)} runs again at {started}"
+    else:
+        saved = {"corner": corner, "seeds": list(seeds), "blocks": list(blocks), "run": started, "results": results}
     (folder / "results.json").write_text(json.dumps(saved, indent=1))
     print(f"results = {folder / 'results.json'}")
     table(bool(blocks))
@@ -257,7 +269,7 @@ def write_table(saved, rows, floor, f_out, target):
     seeds = saved["seeds"]
     text = f"""# IM2 of each sample at {saved['corner']}
 
-This page is written by `make decomposition CORNER={saved['corner']}` and is not edited by hand. Run: {close_spectrum.describe_run()}, on the extracted core, code 0, seeds {seeds[0]} to {seeds[-1]}.
+This page is written by `make decomposition CORNER={saved['corner']}` and is not edited by hand. Run: {saved.get('run') or close_spectrum.describe_run()}, on the extracted core, code 0, seeds {seeds[0]} to {seeds[-1]}.
 
 The chain's 20 MHz IM2 comes from the -25 dBm two-tone at 2.46 and 2.48 GHz. Without mismatch the same bin reads {floor['im2_uv']:.2f} uV, the fifth-order product 3 f1 - 2 f2, and the model's a5 = {floor['a5']:.4g} V/V^5 is fitted to it. A block's column is the chain with the kit's mismatch turned off inside that block alone, in the bench's own copy of the cells. The one-tone shift is the change of the differential output's mean when a -22 dBm tone at 2.46 GHz is added to the LO; without mismatch it is {floor['shift_uv']:+.2f} uV, which the model's b2 leaves out. The model's IIP2 takes b2 from the shift, a5, its gain from the one-tone run and the output pole at {f_out / 1e6:.0f} MHz from the load alone.
 
@@ -293,6 +305,7 @@ def main(argv):
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks whose mismatch is turned off in turn; 'none' for none")
     parser.add_argument("--scales", default="2:1234,2:34,2:12,4:12", help="LO buffer width scales and the stages they apply to")
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--only", choices=["two_tone", "shift"], help="run one kind again and keep the saved table's others")
     options = parser.parse_args(argv)
     blocks = [] if options.blocks == "none" else options.blocks.split(",")
     for block in blocks:
@@ -309,7 +322,7 @@ def main(argv):
                   (item.split(":") for item in options.scales.split(","))]
         area(seed_range(options.seeds), scales, options.jobs)
         return
-    run(seed_range(options.seeds), blocks, options.jobs)
+    run(seed_range(options.seeds), blocks, options.jobs, (options.only,) if options.only else ("two_tone", "shift"))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ def hold():
     typical_vdd = headers.CORNERS["tt"][1]
     typical_folder = folder / "typical"
     seed = seeds.pick_seed(typical, cells, typical_folder, typical_vdd)
-    choice = trim.choose(typical, cells, typical_folder, seed, typical_vdd)
+    nominal, _ = trim.no_mismatch(typical, cells, typical_folder)
+    choice = trim.choose(typical, cells, typical_folder, seed, typical_vdd, floor=nominal.im2)
     trim.report_choice(choice, prefix="typical_")
     result = chain.two_tone(text, cells, folder, seed, choice.code, name="held")
     seeds.report(result)

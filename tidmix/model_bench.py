@@ -121,24 +121,24 @@ def summary(folder, corner="tt"):
     print(f"worst_iip2_untrimmed_dbm = {value:.3f}")
 
 
-SEED = re.compile(r"^seed\s*=\s*(\d+)\s*$", re.M)
+SEED = re.compile(r"^worst_seed\s*=\s*(\d+)\s*$", re.M)
 
 
 def check(run):
-    """The worst bench of a sign-off run ran at the sample that the model bench of the same run ranks worst."""
+    """The trim bench of a sign-off run took as its worst sample the one that the model bench of the same run ranks worst."""
     figures = sample_figures(Path(run) / "spec" / "model")
     seed, value = worst_sample(figures)
-    path = Path(run) / "spec" / "worst" / "tt" / "command.log"
+    path = Path(run) / "spec" / "iip2_trim" / "tt" / "command.log"
     if not path.is_file():
-        raise ModelError(f"no log of the worst bench at {path}")
+        raise ModelError(f"no log of the bench iip2_trim at {path}")
     used = SEED.findall(path.read_text(errors="replace"))
     if len(used) != 1:
         raise ModelError(f"{path} names {len(used)} seeds, expected 1")
     print(f"model_worst_seed = {seed} ({value:+.3f} dBm)")
-    print(f"worst_bench_seed = {used[0]}")
+    print(f"trim_bench_worst_seed = {used[0]}")
     if int(used[0]) != seed:
-        raise ModelError(f"the worst bench ran at seed {used[0]}, but the model ranks seed {seed} worst: "
-                         f"set --seed {seed} in the bench worst of signoff/tidmix.toml")
+        raise ModelError(f"the bench iip2_trim took seed {used[0]} as the worst, but the model ranks seed {seed} worst: "
+                         f"set --worst {seed} in signoff/tidmix.toml and --seed {seed} in curves/tidmix_curves.toml")
 
 
 def main(argv):

@@ -21,9 +21,9 @@ SETTLE = 20 / chain.LO
 WINDOW = 1 / IF
 LO_WINDOW = 4 / chain.LO
 
-# A 3 ps cap reads the shift 1 % below a 2 ps run (seed 1, tt, extracted) for 20 % less time; 4 ps
-# read it 5 % low.
-STEP = 3e-12
+# The LO edges inside the buffer are 15 to 35 ps long, and a 3 ps cap read the shift 1 % low at
+# seed 1 but 16 % low at seed 5 (tt, extracted).
+STEP = chain.STEP
 
 # The LO kicks back about 1.5 mV rms onto the pin, against about 13 mV rms of tone.
 LOUDER = 3.0

@@ -17,7 +17,8 @@ LO = 2.40e9
 SETTLE = 100e-9
 
 # The small-signal gain and the supply current hold within 0.0001 dB and 0.0001 mW from 40 ns on at
-# every corner (one 150 ns run a corner, extracted core), so the chain deck stops at 90 ns.
+# every corner (one 150 ns run a corner, extracted core), so the chain deck stops at 90 ns and the
+# noise deck's gain run at 66 ns.
 CHAIN_SETTLE = 40e-9
 
 # The droop deck runs 1.1 us at a 5 ps step cap, within 0.015 dB of a 2 ps cap in the droop at
@@ -76,8 +77,8 @@ def noise(folder):
     if missing:
         raise ngspice.SimulationError(f"run.log has no {', '.join(missing)}")
     time, (output, pin) = spectrum.read_wrdata(folder / "noise.data", 2)
-    gain = abs(spectrum.phasors(time, output, SETTLE, NOISE_WINDOW, [NOISE_IF], NOISE_STEP)[0]
-               / spectrum.phasors(time, pin, SETTLE, NOISE_WINDOW, [LO + NOISE_IF], NOISE_STEP)[0])
+    gain = abs(spectrum.phasors(time, output, CHAIN_SETTLE, NOISE_WINDOW, [NOISE_IF], NOISE_STEP)[0]
+               / spectrum.phasors(time, pin, CHAIN_SETTLE, NOISE_WINDOW, [LO + NOISE_IF], NOISE_STEP)[0])
     rf_total = found["rf_source_density"] + found["rf_chain"]
     held, whole = noise_figure(rf_total, found["rf_chain"], found["load_out"], found["pin_per_emf"], gain)
     print(f"noise_gain_db = {spectrum.db(gain):.3f}")

@@ -202,11 +202,11 @@ def choose(header_text, cells, folder, seed, vdd, untrimmed=None, name="code0", 
     return choice
 
 
-def report_choice(choice, prefix=""):
+def report_choice(choice, prefix="", weights=True):
     untrimmed = abs(choice.untrimmed.im2)
     print(f"{prefix}untrimmed_iip2_dbm = {choice.untrimmed.iip2_dbm:.3f}")
     print(f"{prefix}untrimmed_im2_uv = {untrimmed * 1e6:.4f}")
-    for bit in corr.BITS:
+    for bit in corr.BITS if weights else []:
         for sign in (1, -1):
             value = choice.weights[sign * bit]
             print(f"weight {sign * bit:+3d}: {abs(value) * 1e6:.4f} uV at {math.degrees(cmath.phase(value)):+.2f} deg")
@@ -214,7 +214,7 @@ def report_choice(choice, prefix=""):
     print(f"{prefix}additivity_pct = {max(plus, minus):.3f}")
     for key in ("gain", "f_out", "b2_0", "b2_m", "f_m"):
         print(f"{prefix}model_{key} = {choice.parameters[key]:.6g}")
-    print(f"code = {choice.code}")
+    print(f"{prefix}code = {choice.code}")
     print(f"{prefix}predicted_im2_uv = {abs(choice.predicted) * 1e6:.4f}")
     print(f"{prefix}predicted_residual_pct = {100 * abs(choice.predicted) / untrimmed:.3f}")
     before, after = choice.close[0], choice.close[choice.code]
@@ -223,10 +223,10 @@ def report_choice(choice, prefix=""):
     print(f"{prefix}close_iip2_dbm = {after.iip2_dbm:.3f}")
 
 
-def report_trimmed(choice, trimmed):
+def report_trimmed(choice, trimmed, prefix=""):
     error = abs(trimmed.im2 - choice.predicted) / abs(choice.untrimmed.im2)
-    print(f"trimmed_im2_uv = {abs(trimmed.im2) * 1e6:.4f}")
-    print(f"model_error_pct = {100 * error:.3f}")
+    print(f"{prefix}trimmed_im2_uv = {abs(trimmed.im2) * 1e6:.4f}")
+    print(f"{prefix}model_error_pct = {100 * error:.3f}")
 
 
 def no_mismatch(header_text, cells, folder, name="no_mismatch"):

@@ -1,10 +1,11 @@
-"""IIP2 at the model's worst sample: the chain untrimmed and trimmed with the model's code, and the model's error there.
+"""Trimmed runs of chosen samples, and the model's error at the sample that it ranks worst of the 30.
 
     python3 -m tidmix.worst --seed N
 """
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 from . import chain, corr, fifth, model, onetone, trim
 from . import header as headers
@@ -12,18 +13,62 @@ from .model_blocks import load_pole, shift_parameters
 from .seeds import command, report, setting
 
 
-def model_error(shift, nominal, f_out, a5, pins, untrimmed, folder):
-    """The model's IIP2 at the sample from its one-tone shift less the shift without mismatch."""
-    parameters = shift_parameters(shift, f_out, less=nominal.b2, a5=a5)
+@dataclass
+class Trims:
+    f_out: float
+    floor: chain.TwoTone
+    a5: float
+    samples: dict
+    shift: onetone.Shift
+    shift_floor: onetone.Shift
+
+
+def trim_samples(header_text, cells, folder, vdd, samples, one_tone_seed):
+    """Each sample at code 0 and at the code that the model chooses, the chain without mismatch, and the
+    one-tone pairs of one sample and of the chain without mismatch.
+
+    Runs that need nothing from each other go side by side, one ngspice process each.
+    """
+    f_out = load_pole(headers.plain(header_text), cells, folder / "load")
+    with ThreadPoolExecutor(max_workers=4 + len(samples)) as pool:
+        nominal = pool.submit(trim.no_mismatch, header_text, cells, folder)
+        shift = pool.submit(onetone.run, headers.seeded(header_text, one_tone_seed), cells, folder / "one_tone",
+                            f"seed {one_tone_seed}")
+        shift_floor = pool.submit(onetone.run, headers.plain(header_text), cells, folder / "one_tone_no_mismatch",
+                                  "no mismatch")
+        untrimmed = {seed: pool.submit(chain.two_tone, header_text, cells, folder / f"seed{seed}", seed, 0, name="code0")
+                     for seed in samples}
+        floor, record = nominal.result()
+        choices = {seed: pool.submit(trim.choose, header_text, cells, folder / f"seed{seed}", seed, vdd, untrimmed[seed].result(),
+                                     floor=floor.im2) for seed in samples}
+        trimmed = {seed: pool.submit(trim.trimmed_run, header_text, cells, folder / f"seed{seed}", seed, choices[seed].result())
+                   for seed in samples}
+        found = {seed: (choices[seed].result(), trimmed[seed].result()) for seed in samples}
+        a5 = fifth.coefficient(floor.im2, record.pins, record.fundamentals, fifth.OFFSETS, f_out)
+        return Trims(f_out, floor, a5, found, shift.result(), shift_floor.result())
+
+
+def report_worst(found, seed, folder, prefix=""):
+    """The sample's trimmed and untrimmed IIP2, and the model's IIP2 there from its one-tone shift."""
+    choice, trimmed = found.samples[seed]
+    print(f"{prefix}seed = {seed}")
+    trim.report_choice(choice, prefix=prefix, weights=False)
+    trim.report_trimmed(choice, trimmed, prefix=prefix)
+    print(f"{prefix}iip2_untrimmed_dbm = {choice.untrimmed.iip2_dbm:.3f}")
+    print(f"{prefix}iip2_trimmed_dbm = {trimmed.iip2_dbm:.3f}")
+    print(f"{prefix}full_scale_pct = {100 * abs(choice.code) / sum(corr.BITS):.1f}")
+    report(trimmed, prefix=f"{prefix}trimmed_")
+
+    parameters = shift_parameters(found.shift, found.f_out, less=found.shift_floor.b2, a5=found.a5)
     # The chain's own pin phasors place the fifth-order product against the beat as in the chain.
-    found = model.two_tone(parameters, folder / "model", pins)
-    print(f"shift_uv = {shift.shift * 1e6:.4f}")
-    print(f"shift_no_mismatch_uv = {nominal.shift * 1e6:.4f}")
-    print(f"model_b2_0 = {parameters['b2_0']:.6e}")
-    print(f"model_a5 = {a5:.6e}")
-    print(f"model_im2_uv = {abs(found.im2) * 1e6:.4f}")
-    print(f"model_iip2_dbm = {found.iip2_dbm:.3f}")
-    print(f"model_error_db = {abs(found.iip2_dbm - untrimmed.iip2_dbm):.3f}")
+    modelled = model.two_tone(parameters, folder / "model", choice.record.pins)
+    print(f"{prefix}shift_uv = {found.shift.shift * 1e6:.4f}")
+    print(f"{prefix}shift_no_mismatch_uv = {found.shift_floor.shift * 1e6:.4f}")
+    print(f"{prefix}model_b2_0 = {parameters['b2_0']:.6e}")
+    print(f"{prefix}model_a5 = {found.a5:.6e}")
+    print(f"{prefix}model_im2_uv = {abs(modelled.im2) * 1e6:.4f}")
+    print(f"{prefix}model_iip2_dbm = {modelled.iip2_dbm:.3f}")
+    print(f"{prefix}model_error_db = {abs(modelled.iip2_dbm - choice.untrimmed.iip2_dbm):.3f}")
 
 
 def main(argv):
@@ -33,30 +78,8 @@ def main(argv):
     if options.seed < 1:
         raise ValueError(f"seed {options.seed} is not a sample number")
     text, cells, folder, vdd = setting()
-    seed = options.seed
-    print(f"seed = {seed}")
-
-    f_out = load_pole(headers.plain(text), cells, folder / "load")
-
-    # the runs that need nothing from each other, side by side, one ngspice process each
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        runs = [pool.submit(trim.no_mismatch, text, cells, folder),
-                pool.submit(chain.two_tone, text, cells, folder, seed, 0, name="code0"),
-                pool.submit(onetone.run, headers.seeded(text, seed), cells, folder / "one_tone", f"seed {seed}"),
-                pool.submit(onetone.run, headers.plain(text), cells, folder / "one_tone_no_mismatch", "no mismatch")]
-        (nominal, record), untrimmed, shift, shift_nominal = (run.result() for run in runs)
-    a5 = fifth.coefficient(nominal.im2, record.pins, record.fundamentals, fifth.OFFSETS, f_out)
-
-    choice = trim.choose(text, cells, folder, seed, vdd, untrimmed, floor=nominal.im2)
-    trim.report_choice(choice)
-    trimmed = trim.trimmed_run(text, cells, folder, seed, choice)
-    trim.report_trimmed(choice, trimmed)
-    print(f"iip2_untrimmed_dbm = {untrimmed.iip2_dbm:.3f}")
-    print(f"iip2_trimmed_dbm = {trimmed.iip2_dbm:.3f}")
-    print(f"full_scale_pct = {100 * abs(choice.code) / sum(corr.BITS):.1f}")
-    report(trimmed, prefix="trimmed_")
-
-    model_error(shift, shift_nominal, f_out, a5, choice.record.pins, untrimmed, folder)
+    found = trim_samples(text, cells, folder, vdd, [options.seed], options.seed)
+    report_worst(found, options.seed, folder, prefix="worst_")
 
 
 if __name__ == "__main__":

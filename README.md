@@ -83,19 +83,59 @@ On the schematic transistors, which the specification names for the IIP2 rows, `
 
 The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz, with the load's noise at 40 MHz IF referred through the conversion gain that the same deck measures. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window: 0.34 and 0.42 V at tt, 0.37 and 0.29 V at ss_cold, and 0.31 and 0.53 V at ff_hot, against the plan's 0.1 V.
 
+## IM2 over mismatch
+
+Mismatch leaks the transconductor's own 20 MHz IM2 current into the differential output, and the trim cancels what leaks. `make decomposition` places it. At seeds 1 to 8 on the extracted core at tt it runs the chain's two-tone at code 0, the same with the kit's mismatch turned off inside one block at a time (a `.param MC_MM_SWITCH=0` line after that block's .subckt line, in the bench's own copy of the cells, so the other blocks keep their draws), the one-tone shift, and the model built on that shift. The table below is doc/decomposition_tt.md from the run on the circuits of 09d6ad8, with the first-cut LO buffer (one-tone runs at a 2 ps step cap, extracted core).
+
+| seed | chain IM2 (uV) | less the floor (uV, deg) | chain IIP2 (dBm) | lobuf mismatch off (uV) | switch mismatch off (uV) | load mismatch off (uV) | one-tone shift (uV) | model IIP2 (dBm) | model less chain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 77.49 | 80.44 at -3 | +34.3 | 3.39 | 76.20 | 77.99 | +81.96 | +34.0 | -0.36 |
+| 2 | 1.81 | 2.12 at -37 | +67.1 | 4.78 | 2.60 | 2.20 | +0.23 | +60.3 | -6.76 |
+| 3 | 6.01 | 3.26 at -157 | +56.6 | 1.54 | 9.00 | 4.21 | -0.34 | +60.4 | +3.81 |
+| 4 | 5.84 | 8.40 at -5 | +56.6 | 4.53 | 4.90 | 7.58 | +9.67 | +52.1 | -4.58 |
+| 5 | 30.40 | 27.24 at +175 | +42.2 | 3.65 | 30.40 | 31.92 | -28.53 | +42.7 | +0.48 |
+| 6 | 8.54 | 5.17 at +176 | +53.6 | 2.73 | 12.46 | 6.62 | -7.90 | +53.0 | -0.60 |
+| 7 | 28.15 | 24.96 at +174 | +42.9 | 7.66 | 28.08 | 23.46 | -30.53 | +42.1 | -0.75 |
+| 8 | 21.36 | 18.38 at -180 | +45.7 | 1.19 | 19.86 | 26.00 | -19.04 | +46.5 | +0.71 |
+
+With the LO buffer's mismatch off, every sample falls to the 1 to 8 uV of the bin's floor (3.9 uV without any mismatch, the fifth-order product). With the switches' or the load's off instead, the IM2 moves by at most 4 and 5 uV. So the LO buffer makes nearly all of it, by switching the tail's IM2 current unevenly to the two outputs. With b2 from the one-tone shift, less the shift without mismatch (-0.51 uV), and a5 from the floor, the model holds every sample below +50 dBm within 0.75 dB of the chain, and puts none on the other side of +50 dBm. Near the floor (seeds 2 to 4) the two differ by several dB, since there the bin's sum depends on the angle between a few microvolts of mismatch IM2 and the fifth-order product, which the model's real coefficients place only roughly.
+
+Two levers shrink the largest term: the buffer's mismatch itself, and the 20 MHz IM2 current that it steers (Manstretta, Brandolini and Svelto, "Second-order intermodulation mechanisms in CMOS downconverters", JSSC 2003, on the transconductor's share). The first was tried. `make lobuf-area` reran the one-tone shift at seeds 1 to 8 with the schematic LO buffer in place of the drawn one, scaled stage by stage, against the same buffer unscaled (doc/lobuf_area_tt.md, circuits of 09d6ad8, one-tone runs at a 3 ps step cap; the kit draws the same normalised numbers for each device at a seed, so the variants differ only in the spread that device area gives them):
+
+| LO buffer | rms shift (uV) | largest (uV) | against unscaled (dB) | supply, LO only (mA) |
+|---|---|---|---|---|
+| lobuf_1 | 16.30 | 26.70 | +0.00 | 4.596 |
+| lobuf_2_1234 | 10.73 | 16.47 | -3.63 | 5.351 |
+| lobuf_2_34 | 16.99 | 29.87 | +0.36 | 5.172 |
+| lobuf_2_12 | 14.10 | 28.85 | -1.26 | 4.756 |
+| lobuf_4_12 | 13.58 | 30.09 | -1.59 | 5.053 |
+
+Doubling all four stages takes 3.6 dB off the rms shift for 0.75 mA more LO supply; doubling the last two alone takes nothing. An earlier run of the first three rows at 2 ps gave -4.75 and -0.22 dB. The 3 ps cap reads single samples up to 16 % off (see the failure note "One-tone step"), which is as large as the differences between the rows other than the four-stage one. Doubling the first two stages takes 1.3 dB off for 0.16 mA (0.3 mW) and 90 um² of layout, since they fit the drawn buffer's row pitch as two fingers each, while the last stages would need a new layout. That change is drawn: stages 1 and 2 are now 4/8 um (nfet/pfet) instead of 2/4 um. Eight samples at a 3 ps cap are few, so the 1.3 dB is an estimate within its own error, and the 30 samples of the CI run are the figure to go by. The second lever, a transconductor whose low-frequency current stays out of the switches, was not tried: it would change the signed-off input match and noise.
+
+«FILL corners»
+
 ## Model and trim
 
-The model (model/tidmix_model.va, compiled by OpenVAF) is driven by the baseband equivalent x = xi + j xq of the RF pin voltage around the LO. Its differential output is the one-pole low-pass, at f_out, of gain xi (1 - |x|²/a_c²) + (b2_0 + b2_trim(code)) |x|² + b2_m LP(|x|²), where b2_trim(code) adds the weight of each bit of the code on the side of its sign and LP is a low-pass at f_m for IM2 memory. The model bench takes the parameters afresh at each corner and seed, through signoff's netlist, so with the drawn blocks extracted:
+The model (model/tidmix_model.va, compiled by OpenVAF) is driven by the baseband equivalent x = xi + j xq of the RF pin voltage around the LO. Its differential output is the one-pole low-pass, at f_out, of
+
+gain xi (1 - |x|²/a_c²) + a5 |x|⁴ xi + (b2_0 + b2_trim(code)) |x|² + b2_m LP(|x|²),
+
+where b2_trim(code) adds the weight of each bit of the code on the side of its sign and LP is a low-pass at f_m for IM2 memory. The fifth-order term carries the product 3 f1 - 2 f2 that the bench's tones put on the 20 MHz bin. Every parameter is taken afresh at each corner and seed through signoff's netlist, so with the drawn blocks extracted:
 
 | parameter | taken from |
 |---|---|
-| gain | the chain at the seed, a -50 dBm tone at 40 MHz IF, with the output pole divided out |
+| gain | the one-tone run of the sample (-22 dBm at 2.46 GHz), its 60 MHz output over its pin phasor, with the output pole divided out |
 | f_out | the load alone, the one pole that matches its droop from 1 to 80 MHz |
-| a_c | the same chain run, a -15 dBm tone in a second window |
-| b2_0 | the transconductor's baseband IM2 per |x|² (its drain held, the array on its gate) times the split, the share of a 120 MHz current into the tail that reaches the output differentially at the seed |
+| b2_0 | the sample's one-tone shift per squared pin amplitude, less the same for the chain without mismatch |
+| a5 | the chain without mismatch, its 20 MHz phasor in the -25 dBm two-tone |
+| a_c | a -15 dBm tone at 40 MHz IF in the model_gain bench |
 | t_p1 .. t_n16 | tidmix_corr alone, each bit's IM2 at the 20 MHz beat |
 
-The iip2_trim bench maps the chain's 20 MHz IM2 phasor at code 0 and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. It then runs the chain at that code and prints the model's predicted IM2 and its error. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
+The one-tone shift is the change of the differential output's mean when one tone at the pair's mean power is added to the LO. Its |x|² is the -25 dBm pair's beat amplitude, and the IM2 has no memory up to 40 MHz of beat, so the shift equals the pair's 20 MHz IM2 without a fitted coefficient. It takes in everything that steers the transconductor's own IM2 current unevenly to the outputs: the LO buffer's switching imbalance, the switch pair under drive and the load's imbalance. The LO-only run and the one-tone run share one ngspice process and one operating point (tidmix/onetone.py); the one-tone run settles for 20 LO periods and averages one 60 MHz period, and the LO-only run four LO periods after the same settling. Both run at the chain's 2 ps step cap (see the failure note "One-tone step").
+
+The 30-sample bench (model) runs the one-tone pair of its own sample and leaves out the run without mismatch and a5, since thirty samples cannot each repeat them within the CPU budget. This stands in signoff/pending with its size: the shift without mismatch and the fifth-order floor move the worst sample by a few tenths of a dB.
+
+Every trimmed row lets the model choose the code. It maps the chain's 20 MHz phasor at code 0, less the phasor of the chain without mismatch, and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. Taking the floor off first makes the code cancel b2 + b2_trim and leave the fifth-order product alone, which a trim could cancel at one tone level only. The bench then runs the chain at that code and prints the model's predicted IM2, the floor put back, and its error. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
 
 `make beat-fit` (schematic, tt, circuits of 19b4fdc) found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (model on schematic parameters, run of c0a336c named in doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
 
@@ -129,7 +169,7 @@ The project needs ngspice (45), the sky130A kit under $PDK_ROOT, Magic, OpenVAF,
 | command | what it does |
 |---|---|
 | `make main` | the main job: the whole chain at typical, untrimmed IIP2 with its gain, then small-signal gain and power |
-| `make check` | the tests, then `signoff run` on signoff/tidmix.toml and on each drawn block's configuration (what .ci/run calls) |
+| `make check` | the tests, then `signoff run` on signoff/tidmix.toml and on each drawn block's configuration, then `make worst-check` (what .ci/run calls) |
 
 Other targets, all outside CI:
 
@@ -142,9 +182,14 @@ Other targets, all outside CI:
 | `make im2-phase` | the IM2 phase at the IIP2 seed against the beat, 1 to 40 MHz, with the products that need no mismatch taken off |
 | `make split CORNER=ss_cold` | the droop split into the input's RF tilt and the load's IF roll-off, from AC runs |
 | `make stability-no-miller` | the stability bench on a copy whose bias has lost its Miller capacitor |
-| `make offsets`, `make same-offsets` | the 30-seed offset table, and the same-sample check at seed 7 |
+| `make offsets CORNER=ss_cold`, `make same-offsets` | the 30-seed DC offset table and its pick at one corner (the benches pick at tt), with `MODEL=folder` of a model run its rank correlation with the model's b2, and the same-sample check at seed 7 |
 | `make netlists` | rewrite the generated netlists from circuits/gen |
 | `make model`, `make model-gain` | the model's 30-sample IIP2 at tt, and its gain against the transistors at every corner |
+| `make model-corners` | the model's 30 samples at ss_cold and ff_hot, with the worst of each |
+| `make worst-corners` | the sample that the model ranks worst at tt, untrimmed and trimmed on the transistors at ss_cold and ff_hot |
+| `make decomposition CORNER=tt` | seeds 1 to 8 on the extracted core with each block's mismatch off in turn, the one-tone shift and the model's error, written to doc/decomposition_CORNER.md |
+| `make decomposition-seeds CORNER=ss_cold` | the same without the block runs, written to doc/decomposition_seeds_CORNER.md |
+| `make lobuf-area CORNER=tt` | one-tone shifts of seeds 1 to 8 with the LO buffer's widths scaled, written to doc/lobuf_area_CORNER.md |
 | `make logic`, `make flow` | the trim register's testbenches, and the register through the OpenROAD flow |
 | `make beat-fit` | the model's IM2 memory fitted from transistor two-tones at 5, 20 and 40 MHz of beat, checked at 10 MHz |
 | `make spectrum` | the close-spaced spectrum from the model, written to doc/spectrum.md and doc/spectrum.png |

@@ -1,6 +1,6 @@
 # LO buffer area against the one-tone shift at tt
 
-This page is written by `make lobuf-area CORNER=tt` and is not edited by hand. Run: commit 09d6ad8-dirty, 2026-12-25 16:10 UTC, on the extracted core with the schematic LO buffer in place of the drawn one, seeds 1 to 8.
+This page is written by `make lobuf-area CORNER=tt` and is not edited by hand. Run: circuits of commit 09d6ad8 with the one-tone bench of b782d6d (3 ps), started 2026-12-25 15:42 UTC, on the extracted core with the schematic LO buffer in place of the drawn one, seeds 1 to 8.
 
 Each variant scales the widths of the named stages of both chains (lobuf_2_34 doubles stages 3 and 4), with the junctions to match. The kit draws the same normalised mismatch for each device at a seed, so the variants differ only in the spread that the device area gives it.
 

@@ -1,7 +1,7 @@
 # One-tone step
 
-The one-tone shift at seed 1 (tt, extracted core, scratch runs outside CI) read 81.8 uV with a 2 ps step cap, 81.0 uV at 3 ps and 77.9 uV at 4 ps, and the run without mismatch read -0.5 uV at 2 ps. At 4 ps the shift is 5 % low, 0.4 dB of IIP2, over the 0.2 dB that the plan allows for a cheaper run.
+The one-tone shift at seed 1 (tt, extracted core, circuits of 09d6ad8, scratch runs outside CI) read 81.8 uV with a 2 ps step cap, 81.0 uV at 3 ps and 77.9 uV at 4 ps. The 3 ps cap looked safe there, 0.08 dB of IIP2, and the model's 30 samples first ran at 3 ps. Against the 2 ps runs of `make decomposition` it then read seed 5 at -24.1 uV instead of -28.5 uV, 16 % low and 1.5 dB of IIP2, and seeds 7 and 8 about 10 % low.
 
-The step error comes from the LO edges inside the buffer, which are 15 to 35 ps long: at 4 ps each edge has too few points for the switching instants to be placed within the tenths of a picosecond that set the switching imbalance.
+The step error comes from the LO edges inside the buffer, which are 15 to 35 ps long. With too few points on an edge the switching instants move by tenths of a picosecond, which is the size of the imbalance that makes the IM2, and how far they move depends on the sample's own offsets. One seed could not show it.
 
-The one-tone benches run at a 3 ps cap, 1 % below the 2 ps figure (0.08 dB) for 20 % less CPU time. The settling stays at 20 LO periods: the shift at seed 1 still moved by 0.4 % between 18 and 20 periods, and by 2.4 % at 10 periods. The run without the tone is periodic at the LO once settled, so it stops after four more LO periods, which reads its mean within 0.2 uV of a 40-period window and saves 30 % of the pair.
+The one-tone runs went back to the chain's 2 ps cap. A pair of runs at seed 5 with the LO-only run cut to four LO periods after its settling read -28.57 uV, against -28.53 uV with a full 60 MHz window, so the shorter LO-only run stays and saves 30 % of the pair. The settling stays at 20 LO periods: at seed 1 the shift still moved by 0.4 % between 18 and 20 periods, and by 2.4 % at 10 periods.
