@@ -251,6 +251,14 @@ def worst_of(rows, name):
     return min(rows, key=lambda row: (row[name], row["seed"]))
 
 
+def count(rows, one, many):
+    return {0: f"none {one}", 1: f"one {one}"}.get(len(rows), f"{len(rows)} {many}")
+
+
+def seeds_of(rows):
+    return f" (seed{'s' if len(rows) > 1 else ''} {', '.join(str(row['seed']) for row in rows)})" if rows else ""
+
+
 def write_table(saved, rows, floor, f_out, target):
     blocks = saved["blocks"]
     short = {block: block.removeprefix("tidmix_") for block in blocks}
@@ -275,7 +283,7 @@ The chain's 20 MHz IM2 comes from the -25 dBm two-tone at 2.46 and 2.48 GHz. Wit
 
 {chr(10).join(lines)}
 
-The chain's worst sample here is seed {chain_worst['seed']} ({chain_worst['iip2_dbm']:+.1f} dBm) and the model's is seed {model_worst['seed']} ({model_worst['model_iip2_dbm']:+.1f} dBm). Of the {len(below)} samples below +50 dBm on the chain, {len(missed)} miss by more than 1.5 dB{'' if not missed else ' (seeds ' + ', '.join(str(row['seed']) for row in missed) + ')'}, and {len(crossed)} sample{'s' if len(crossed) != 1 else ''} lie on the other side of +50 dBm in the model{'' if not crossed else ' (seeds ' + ', '.join(str(row['seed']) for row in crossed) + ')'}.
+The chain's worst sample here is seed {chain_worst['seed']} ({chain_worst['iip2_dbm']:+.1f} dBm) and the model's is seed {model_worst['seed']} ({model_worst['model_iip2_dbm']:+.1f} dBm). Of the {len(below)} samples below +50 dBm on the chain, {count(missed, 'misses', 'miss')} the chain by more than 1.5 dB{seeds_of(missed)}, and {count(crossed, 'lies', 'lie')} on the other side of +50 dBm in the model{seeds_of(crossed)}.
 """
     target.write_text(text)
     return text

@@ -2,7 +2,7 @@
 
 tidmix is a 2.4 GHz zero-IF downconversion mixer on the SKY130 1.8 V devices. An inductively degenerated NMOS transconductor turns the RF pin voltage into current, a single-balanced NMOS switching pair driven by two CMOS inverter chains commutates it at the LO rate, and a resistive load with an RC low-pass turns it back into a differential baseband voltage. A pair of NMOS squaring arrays, set by a six-bit sign-and-magnitude trim word, injects an IM2 current equal and opposite to the one that mismatch leaks into the differential output. The trim is meant to lift the differential IIP2 past the specification's +50 dBm.
 
-Every analog block is transistors, and the five blocks of the core (transconductor, switching pair, correction array, LO buffer and load) are drawn in Magic and simulated extracted in every row of the sign-off run. The bias and the two coils stay schematic: the coils are lumped models with a Q of 8 outside the drawn core, and the bias is not drawn yet. A baseband Verilog-A model (model/tidmix_model.va), with its parameters from block runs at the same corner and seed, chooses the trim code, and a six-bit serial register in SystemVerilog (logic/tidmix_trim.sv) holds it. doc/datasheet.md is the datasheet.
+Every analog block is transistors, and the five blocks of the core (transconductor, switching pair, correction array, LO buffer and load) are drawn in Magic and simulated extracted in every row of the sign-off run. The bias and the two coils stay schematic: the coils are lumped models with a Q of 8 outside the drawn core, and the bias is not drawn yet. A baseband Verilog-A model (model/tidmix_model.va), with its parameters from block runs at the same corner and seed, chooses the trim code, and a six-bit serial register in SystemVerilog (logic/tidmix_trim.sv) holds it. The model reads each mismatch sample's IM2 from a one-tone shift of the transistor chain, ranks the 30 samples, and CI trims on the transistors both the specification's IIP2 seed and the sample that the model ranks worst. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -112,7 +112,7 @@ Two levers shrink the largest term: the buffer's mismatch itself, and the 20 MHz
 
 Doubling all four stages takes 3.6 dB off the rms shift for 0.75 mA more LO supply; doubling the last two alone takes nothing. An earlier run of the first three rows at 2 ps gave -4.75 and -0.22 dB. The 3 ps cap reads single samples up to 16 % off (see the failure note "One-tone step"), which is as large as the differences between the rows other than the four-stage one. Doubling the first two stages takes 1.3 dB off for 0.16 mA (0.3 mW) and 90 um² of layout, since they fit the drawn buffer's row pitch as two fingers each, while the last stages would need a new layout. That change is drawn: stages 1 and 2 are now 4/8 um (nfet/pfet) instead of 2/4 um. Eight samples at a 3 ps cap are few, so the 1.3 dB is an estimate within its own error, and the 30 samples of the CI run are the figure to go by. The second lever, a transconductor whose low-frequency current stays out of the switches, was not tried: it would change the signed-off input match and noise.
 
-«FILL corners»
+On the present circuits (first two buffer stages doubled, commit b782d6d and after) the model's 30 samples at tt rank seed 15 worst at +38.4 dBm and seed 9 next at +40.4 dBm (run of 37c10f7 by `signoff sim`, 2 ps one-tone runs, extracted core), against seed 1 at +34.0 dBm with the first-cut buffer. `make model-corners` (same circuits, runs outside CI) put the worst of the 30 at +37.0 dBm at ss_cold (seed 9, then 24 and 15) and at +41.7 dBm at ff_hot (seed 15) with 28 of the 30 samples read: samples 16 and 17 at ff_hot ran past their time-out on a machine loaded with other runs and gave no figure. `make decomposition-seeds CORNER=ss_cold` (doc/decomposition_seeds_ss_cold.md, commit b782d6d, whose one-tone runs still used the 3 ps cap) read the chain at +38.8 dBm at seed 7 and +38.9 dBm at seed 8, the worst of seeds 1 to 8; its model column carries the 3 ps step error and is not used here. The runs of the worst sample at ss_cold and ff_hot (`make worst-corners`) and the decomposition at ff_hot and again at tt started in the same session but ran past their time-outs on the loaded machine, so they have no figures yet; signoff/pending lists them.
 
 ## Model and trim
 

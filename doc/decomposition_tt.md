@@ -15,4 +15,4 @@ The chain's 20 MHz IM2 comes from the -25 dBm two-tone at 2.46 and 2.48 GHz. Wit
 | 7 | 28.15 | 24.96 at +174 | +42.9 | 7.66 | 28.08 | 23.46 | -30.53 | +42.1 | -0.75 |
 | 8 | 21.36 | 18.38 at -180 | +45.7 | 1.19 | 19.86 | 26.00 | -19.04 | +46.5 | +0.71 |
 
-The chain's worst sample here is seed 1 (+34.3 dBm) and the model's is seed 1 (+34.0 dBm). Of the 4 samples below +50 dBm on the chain, 0 miss by more than 1.5 dB, and 0 samples lie on the other side of +50 dBm in the model.
+The chain's worst sample here is seed 1 (+34.3 dBm) and the model's is seed 1 (+34.0 dBm). Of the 4 samples below +50 dBm on the chain, none misses the chain by more than 1.5 dB, and none lies on the other side of +50 dBm in the model.
