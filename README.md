@@ -73,13 +73,13 @@ Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the 
 | DSB noise figure (stretch) | 12 dB at most | 8.43 dB | 8.55 dB | 8.09 dB | extracted core, estimate | noise |
 | trimmed IIP2 with the tt code (stretch) | +45 dBm at least | | +49.7 dBm | +76.1 dBm | extracted core | iip2_hold, outside CI |
 
-The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 32 CPU minutes; its figures come from `make iip2-hold` (circuits of commit 19b4fdc, code 0 derived at tt) and it stands in signoff/pending for that reason. S11 at ff_hot is -9.9 dB, met against the specification's -8 dB but 0.1 dB short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
+The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 32 CPU minutes. Its last figures (+49.7 and +76.1 dBm, code 0 from tt) are from `make iip2-hold` on the circuits of 19b4fdc, before the LO buffer's first stages were doubled and before the seed pick moved to DC sweeps, and it was not rerun on the present circuits; it stands in signoff/pending for that reason. S11 at ff_hot is met against the specification's -8 dB but short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
 
-The IIP2 seed is the sample with the largest switch-pair plus LO-buffer skew among seeds 1 to 30 of the bench's own deck. Extraction renumbers the devices, so each IIP2 bench finds it afresh: in the extracted deck it is seed 2, with 0.37 ps of LO-buffer skew at tt (seed 14 in the schematic deck). At that sample the IM2 that mismatch makes at tt is small, about 2 uV against the 3.9 uV that the same extracted deck gives with no mismatch at all (diagnostic runs at tt, not part of CI). So the untrimmed figure at tt is already +67.1 dBm and the model keeps code 0. At ss_cold the same sample gives +49.7 dBm. The IM2 without mismatch is mostly the fifth-order product 3 f1 - 2 f2, which the bench's tones put exactly on the 20 MHz bin (see the failure note "Fifth-order product in the IM2 bin"). It sets a floor of about +60 dBm on the extracted core at tt, which no code can trim.
+The IIP2 seed is the sample with the largest switch-pair and LO-buffer offsets among seeds 1 to 30 in DC benches. Every bench picks it at tt, whatever its own corner, so every corner runs the same sample. tidmix/offsets.py sweeps each LO stage's input around its trip point in DC, weights each stage's trip offset by the slew at that stage's input in a run without mismatch, and adds the switch pair's DC split at the bench LO's edge rate; drive is left out, as the module says. On the present extracted core it picks seed 9 (0.58 ps, most of it from stages 2 and 4), which the model ranks second worst of the 30: +39.8 dBm untrimmed at tt, +56.5 dBm with the model's code -11. The former ramp pick, which read only the first two stages, had picked seed 2, whose IM2 lay near the floor, so the trim was not exercised; a transient check of five seeds on the first-cut buffer found the DC pick's signs right and its sizes 1.7 to 2.7 times too small, since it leaves out the part of each delay that the output current sets.
 
-The seed rule does not find the worst sample. The model gives seed 2 a split of 0.065 %, among the smallest of the 30, while seed 1 reaches 1.35 %. A diagnostic run of the transistor chain at seed 1 (tt, extracted, not part of CI) read an untrimmed IIP2 of +34.3 dBm, still above the specification's +28 dBm.
+The trim bench also runs the sample that the model ranks worst of the 30 (seed 15, 1.9 dB below the next), since the specification's rule does not look for it. There the chain reads +39.0 dBm untrimmed and +57.4 dBm with the model's code -12, 38.7 % of the array's full scale, and the model's own IIP2 from the one-tone shift (+38.4 dBm) is 0.64 dB from the chain's. `make worst-check` fails CI when the model bench of the same run ranks another sample worst. These figures are from the trim bench in the runs named in the table above.
 
-On the schematic transistors, which the specification names for the IIP2 rows, `make iip2-schematic` picks seed 14, with 0.33 ps of LO-buffer skew at tt. With the circuits of commit d47f866 (Lg at 4.5 nH) it read an untrimmed IIP2 of +50.2 dBm at tt, +42.1 dBm at ss_cold and +55.8 dBm at ff_hot. With Lg at 4.35 nH (the circuits of 19b4fdc) the iip2_trim bench on the schematic read +50.15 dBm untrimmed and +60.5 dBm trimmed, with code -2 chosen by the model, whose predicted IM2 missed the trimmed chain by 4.4 % of the untrimmed IM2, against the 3 % that the plan allows. `make im2-phase` shows the IM2 that mismatch makes at that seed flat within 2.5 degrees and 4 % from 1 to 40 MHz of beat (see the failure note "Fifth-order product in the IM2 bin").
+On the schematic transistors with the first-cut LO buffer, the ramp pick of that time chose seed 14, with 0.33 ps of LO-buffer skew at tt. With the circuits of commit d47f866 (Lg at 4.5 nH) it read an untrimmed IIP2 of +50.2 dBm at tt, +42.1 dBm at ss_cold and +55.8 dBm at ff_hot. With Lg at 4.35 nH (the circuits of 19b4fdc) the iip2_trim bench on the schematic read +50.15 dBm untrimmed and +60.5 dBm trimmed, with code -2 chosen by the model, whose predicted IM2 missed the trimmed chain by 4.4 % of the untrimmed IM2, against the 3 % that the plan allows. `make im2-phase` shows the IM2 that mismatch makes at that seed flat within 2.5 degrees and 4 % from 1 to 40 MHz of beat (see the failure note "Fifth-order product in the IM2 bin").
 
 The noise figure is an estimate from `.noise` with the switches held (lo_p high), referred to the RF pin at 2.4 GHz, with the load's noise at 40 MHz IF referred through the conversion gain that the same deck measures. The iip2 bench also prints the least switch and M_gm drain margins (vds - vdsat) over its window: 0.34 and 0.42 V at tt, 0.37 and 0.29 V at ss_cold, and 0.31 and 0.53 V at ff_hot, against the plan's 0.1 V.
 
@@ -139,7 +139,7 @@ Every trimmed row lets the model choose the code. It maps the chain's 20 MHz pha
 
 `make beat-fit` (schematic, tt, circuits of 19b4fdc) found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (model on schematic parameters, run of c0a336c named in doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
 
-In the CI run of 0e75564 the worst of the 30 samples is seed 1 at +38.3 dBm, and the model's gain agrees with the transistors' within 0.03, 0.15 and 0.15 dB at tt, ss_cold and ff_hot (a_c 326, 302 and 347 mV). The samples leave compression out, since it moves their wanted tones by under 0.1 dB at -25 dBm. Diagnostic runs of the transistor chain at tt (extracted, not part of CI) put the model about 4 dB optimistic at seed 1 (+38.2 against +34.3 dBm): with the -25 dBm tones present, the share of the tail's IM2 that reaches the output differentially is 1.6 times the split that a 120 MHz tail current alone sees. At seed 2 the two agree within 5 %. The model carries no fifth-order term, so it does not see the product on the 20 MHz bin.
+With the one-tone shift in place of the earlier split, the model holds the chain within 0.75 dB at every sample below +50 dBm at seeds 1 to 8 (tt, first-cut buffer, doc/decomposition_tt.md), where the split had missed by -3.7 to +9.4 dB, and within 0.64 dB at the worst sample on the present circuits. The model's gain against the transistors is the model_gain row in the table above.
 
 ## Trim register
 
@@ -223,8 +223,8 @@ The longest bench is the droop at under 15 minutes, under the limit of 20. On a 
 
 ## Status
 
-signoff/pending is the one list of what is unmet or not built, and CI prints it. Every locked row has its bench, and every one that CI runs is met: `signoff run` on signoff/tidmix.toml ends in SIGNOFF PASS, and so does each drawn block's configuration. The list holds only the stretch row of the trimmed IIP2 at ss_cold and ff_hot, which runs outside CI for its CPU time.
+signoff/pending is the one list of what is unmet or not built, and CI prints it. Every locked row has its bench and is met in CI, and so are the three project rows at the model's worst sample. The list holds the runs kept out of CI for their CPU time (the stretch row at ss_cold and ff_hot, the model's 30 samples and the worst sample's transistor runs at ss_cold and ff_hot), the 30-sample bench's missing floor terms, the CPU aim of 125 minutes, the decomposition runs on the present circuits that have no figures yet, and the I/Q mode, which is not built.
 
-Known weak points, all written down where they arise: the droop at ss_cold and S11 at ff_hot trade against each other with about 0.1 dB of margin on the droop and 1.9 dB on S11; the model reads about 4 dB optimistic at its worst sample and misses the trimmed chain by 4.4 % at the schematic IIP2 seed, against the plan's 3 %; and the IIP2 seed rule of the specification picks a sample whose mismatch IM2 is small on the extracted core, so the trim is not exercised there (it is on the schematic, code -2).
+Known weak points, all written down where they arise: the droop at ss_cold and S11 at ff_hot trade against each other; the DC seed pick leaves out the part of each LO stage's delay that its output current sets; the model places the fifth-order product against the mismatch IM2 only roughly, so near the floor it misses the chain by several dB (above +50 dBm, where no row depends on it); and the worst sample at ss_cold is known only from the model (+37.0 dBm, seed 9), not yet from the transistors.
 
 doc/design_review.rst keeps the review findings with the test or run that covers each, and doc/failures/ has a short note on each design failure met so far.
