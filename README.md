@@ -52,26 +52,29 @@ The switching pair carries the planted layout fault: tests/faults/switch_finger_
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit 0e75564 on a clean clone (2026-12-25), which ended in SIGNOFF PASS. The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names, and `make iip2-schematic` gives the schematic figures beside them. doc/datasheet.md has the same table with the margins.
+Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the run that CI makes, in the CI run of commit e04e5b7 on a clean clone (`bash .ci/run`, 2026-12-25), in which every row below was met. The five drawn blocks are simulated from their extracted layouts (capacitance only), and the bias and the two coils from their schematics. signoff labels these rows "met on the schematic" because two of the seven cells have no layout. The IIP2 rows run on the extracted core too, which is stricter than the schematic transistors that the specification names. The last three rows are the project's own, not the specification's. doc/datasheet.md still shows the figures of the CI run of 0e75564 and was not regenerated.
 
 | row | specification | tt | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, small signal, 60 and 80 MHz | 10 dB at least | 14.40 dB | 15.36 dB | 12.85 dB | extracted core | chain |
-| power with the LO running | 14 mW at most | 8.60 mW | | | extracted core | chain |
-| untrimmed differential IIP2 at the IIP2 seed | +28 dBm at least | +67.1 dBm | +49.7 dBm | +76.1 dBm | extracted core | iip2 |
-| gain of the -25 dBm two-tone record (function) | 10 dB at least | 14.46 dB | 15.49 dB | 12.89 dB | extracted core | iip2 |
-| trimmed differential IIP2 at the IIP2 seed, the model's code | +50 dBm at least | +67.1 dBm (code 0) | | | extracted core | iip2_trim |
-| untrimmed IIP2, worst of 30 samples | +28 dBm at least | +38.3 dBm (seed 1) | | | model | model |
+| conversion gain, small signal, 60 and 80 MHz | 10 dB at least | 14.40 dB | 15.38 dB | 12.85 dB | extracted core | chain |
+| power with the LO running | 14 mW at most | 8.97 mW |  |  | extracted core | chain |
+| untrimmed differential IIP2 at the IIP2 seed | +28 dBm at least | +39.8 dBm | +36.3 dBm | +42.5 dBm | extracted core | iip2 |
+| gain of the -25 dBm two-tone record (function) | 10 dB at least | 14.46 dB | 15.52 dB | 12.88 dB | extracted core | iip2 |
+| trimmed differential IIP2 at the IIP2 seed, the model's code | +50 dBm at least | +56.5 dBm |  |  | extracted core | iip2_trim |
+| untrimmed IIP2, worst of 30 samples | +28 dBm at least | +38.4 dBm (sample 15) | | | model | model |
 | model gain less the transistors' | 1 dB at most | 0.03 dB | 0.15 dB | 0.15 dB | model and extracted core | model_gain |
 | S11 at 2.4 GHz, LO static | -8 dB at most | -10.91 dB | -11.61 dB | -9.88 dB | extracted core | s11 |
-| start-up error 2 us after a 10 us ramp | 2 % at most | 2.5e-6 % | 1.3e-6 % | 1.7e-6 % | extracted core | startup |
-| gain droop from 1 to 80 MHz IF | 0.5 dB at most | 0.04 dB | 0.40 dB | 0.20 dB | extracted core | droop |
+| start-up error 2 us after a 10 us ramp | 2 % at most | 2.5e-06 % | 1.3e-06 % | 1.7e-06 % | extracted core | startup |
+| gain droop from 1 to 80 MHz IF | 0.5 dB at most | 0.03 dB | 0.41 dB | 0.20 dB | extracted core | droop |
 | phase margin of the threshold loop in the bias | 60 degrees at least | 89.3 degrees | 79.3 degrees | 93.0 degrees | extracted core | stability |
-| trim register testbenches, failures | 0 | 0 | | | RTL | logic |
-| flow violations of the trim register | 0 | 0 | | | routed layout | flow |
-| worst slack of the trim register, slow and fast | 0 ns at least | 0.118 ns | | | routed layout | flow |
-| DSB noise figure (stretch) | 12 dB at most | 8.43 dB | 8.55 dB | 8.09 dB | extracted core, estimate | noise |
-| trimmed IIP2 with the tt code (stretch) | +45 dBm at least | | +49.7 dBm | +76.1 dBm | extracted core | iip2_hold, outside CI |
+| trim register testbenches, failures | 0 | 0 |  |  | RTL | logic |
+| flow violations of the trim register | 0 | 0 |  |  | routed layout | flow |
+| worst slack of the trim register, slow and fast | 0 ns at least | 0.118 ns |  |  | routed layout | flow |
+| DSB noise figure (stretch) | 12 dB at most | 8.44 dB | 8.55 dB | 8.10 dB | extracted core, estimate | noise |
+| trimmed IIP2 with the tt code (stretch) | +45 dBm at least | | not rerun | not rerun | extracted core | iip2_hold, outside CI |
+| untrimmed IIP2 at the model's worst sample (project row) | +28 dBm at least | +39.0 dBm |  |  | extracted core | iip2_trim |
+| trimmed IIP2 there, the model's code (project row) | +50 dBm at least | +57.4 dBm |  |  | extracted core | iip2_trim |
+| model IIP2 less the chain's there, in size (project row) | 1.5 dB at most | 0.64 dB |  |  | model and extracted core | iip2_trim |
 
 The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 32 CPU minutes. Its last figures (+49.7 and +76.1 dBm, code 0 from tt) are from `make iip2-hold` on the circuits of 19b4fdc, before the LO buffer's first stages were doubled and before the seed pick moved to DC sweeps, and it was not rerun on the present circuits; it stands in signoff/pending for that reason. S11 at ff_hot is met against the specification's -8 dB but short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
 
