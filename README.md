@@ -204,25 +204,21 @@ Results land in build/, which is not committed.
 
 ## Run times
 
-Measured in the CI run of commit 0e75564 on a clean clone on 8 cores, one thread per ngspice run, with nothing else running. The whole of `.ci/run` took 31 min 40 s of wall time and 148 min 1 s of user CPU time (1 min 34 s of system time). That is within the budget of 150 CPU minutes, with 0.4 minutes to spare, and 1.7 minutes over the 30 minutes that the plan sets on 8 cores. The critical path is the droop bench, which signoff starts about 9 minutes into the run, followed by the faults (5.4 minutes) and the block configurations (2.3 minutes). Each bench runs one ngspice process at a time, so its CPU time is close to its wall time. The times are from the run folders in build/signoff.
+Measured in the CI run of commit e04e5b7 on a clean clone on 8 cores, one thread per ngspice run, with nothing else of the session's running. The whole of `.ci/run` took 59 min 10 s of wall time and 307.6 minutes of user CPU time (1.6 minutes of system time), twice the budget of 150 CPU minutes. Its last configuration, tidmix_switch, ended in SIGNOFF ERROR because a folder that an earlier, stopped run of the same clone path had left in build/signoff/tidmix_switch was still there; `signoff run signoff/tidmix_switch.toml` on the same clone with that folder removed ended in SIGNOFF PASS (its fault caught), and `make worst-check` there found the trim bench's worst sample (15) to be the model bench's. Every other configuration ended in SIGNOFF PASS, tidmix with all 18 rows met and its 3 faults caught. The wall times below are from the run folders in build/signoff. signoff runs every point side by side, and the trim bench starts up to six ngspice processes of its own, so for most of the run there were two to three times as many processes as cores, and each bench's wall time is well above its CPU time.
 
-| bench | tt | ss_cold | ff_hot |
+| bench (ngspice runs in each point) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| chain | 3.8 min | 3.8 min | 3.7 min |
-| iip2 (about 4 min of it in the 30 offset ramps) | 7.9 min | 8.0 min | 7.9 min |
-| iip2_trim | 13.4 min | | |
-| droop (5 ps step cap) | 14.2 min | 14.7 min | 14.2 min |
-| model, 30 samples | 26.3 min in all, 0.8 to 1.1 min each | | |
-| model_gain | 2.8 min | 2.9 min | 2.8 min |
-| noise | 1.8 min | 1.7 min | 1.7 min |
-| stability, startup, s11 | under 0.1 min each | | |
-| logic, flow | under 0.1 min, 1.1 min | | |
-| faults (startup_gate_tied, trim_held_word_wrong_edge, if_wire_load_picofarads) | 5.4 min side by side | | |
-| corr_weight (the other four block benches under 15 s) | 2.1 min, the three corners side by side | | |
+| chain (one 90 ns two-tone) | 6.2 min | 6.1 min | 6.3 min |
+| iip2 (30 DC sweep runs for the seed pick at tt, one sweep without mismatch, one two-tone) | 13.8 min | 13.8 min | 14.0 min |
+| iip2_trim (the pick; the chain without mismatch; the code-0 two-tones of seeds 9 and 15; two one-tone pairs; the array alone and the model's 63 codes for each seed; the trimmed two-tones of both seeds) | 32.9 min | | |
+| droop (one 1.1 us run at a 5 ps step cap) | 28.7 min | 29.4 min | 29.1 min |
+| model, 30 samples (a load AC run, one one-tone pair and one model run each) | 64.2 min in all, 1.7 to 2.8 min each | | |
+| model_gain (the load, the chain with a small and a large tone, the chain at -50 dBm, the model) | 7.4 min | 7.6 min | 7.6 min |
+| noise (three .noise runs and a 66 ns transient) | 2.7 min | 2.5 min | 2.1 min |
+| stability, startup, s11 | 0.3, 0.3 and 0.1 min | | |
+| logic, flow | under 0.1 min, 2.2 min | | |
 
-The commits after 0e75564 change only the documents, the datasheet and curve generators and their tests, and `python3 -m pytest tests` passed on a clean clone of the last of them; the sign-off run was not repeated.
-
-The longest bench is the droop at under 15 minutes, under the limit of 20. On a 2-core machine the run should take about 75 minutes, within its 120-minute limit; that was not measured. The stretch bench iip2_hold (about 16 minutes a corner), the beat fit, the spectrum, the curves and the crossings run outside CI.
+Each droop run used about 27 CPU minutes, against 14.5 in the CI run of 0e75564: much of it ran beside a dozen other processes on the 8 cores, which share their execution units, so the same work took longer in CPU time as well. The same crowding sets the other benches' times, and the trim bench and the droop pass the 20 minutes that the plan allows a bench. Neither the CPU budget of 150 minutes nor the aim of 125 minutes for this mode is met in this run; both stand in signoff/pending. Running fewer points side by side, and the trim bench's runs one after another, is the next step; it was not tried. The stretch bench iip2_hold (about 16 minutes a corner), the corner runs of the model and the worst sample, the decomposition, the beat fit, the spectrum, the curves and the crossings run outside CI.
 
 ## Status
 
