@@ -204,7 +204,7 @@ Results land in build/, which is not committed.
 
 ## Run times
 
-Measured in the CI run of commit e04e5b7 on a clean clone on 8 cores, one thread per ngspice run, with nothing else of the session's running. The whole of `.ci/run` took 59 min 10 s of wall time and 307.6 minutes of user CPU time (1.6 minutes of system time), twice the budget of 150 CPU minutes. Its last configuration, tidmix_switch, ended in SIGNOFF ERROR because a folder that an earlier, stopped run of the same clone path had left in build/signoff/tidmix_switch was still there; `signoff run signoff/tidmix_switch.toml` on the same clone with that folder removed ended in SIGNOFF PASS (its fault caught), and `make worst-check` there found the trim bench's worst sample (15) to be the model bench's. Every other configuration ended in SIGNOFF PASS, tidmix with all 18 rows met and its 3 faults caught. The wall times below are from the run folders in build/signoff. signoff runs every point side by side, and the trim bench starts up to six ngspice processes of its own, so for most of the run there were two to three times as many processes as cores, and each bench's wall time is well above its CPU time.
+Measured in the CI run of commit e04e5b7 on a clean clone on 8 cores, one thread per ngspice run, with nothing else of the session's running. The whole of `.ci/run` took 59 min 10 s of wall time and 307.6 minutes of user CPU time (1.6 minutes of system time), twice the budget of 150 CPU minutes. Its last configuration, tidmix_switch, ended in SIGNOFF ERROR because a folder that an earlier, stopped run of the same clone path had left in build/signoff/tidmix_switch was still there; `signoff run signoff/tidmix_switch.toml` on the same clone with that folder removed ended in SIGNOFF PASS (its fault caught), and `make worst-check` there found the trim bench's worst sample (15) to be the model bench's. Every other configuration ended in SIGNOFF PASS, tidmix with all 18 rows met and its 3 faults caught. The commits after e04e5b7 change only this README and the project's own rows of signoff/pending. The wall times below are from the run folders in build/signoff. signoff runs every point side by side, and the trim bench starts up to six ngspice processes of its own, so for most of the run there were two to three times as many processes as cores, and each bench's wall time is well above its CPU time.
 
 | bench (ngspice runs in each point) | tt | ss_cold | ff_hot |
 |---|---|---|---|
