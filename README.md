@@ -43,10 +43,10 @@ Each layout script places the kit's device generators and draws straight wires, 
 | tidmix_gm | M_gm in one row of 30 fingers between dummies, C_B above the gate, C_ex beside it | 3329 um² | S11 of the transconductor and coils alone (gm_s11) | -10 dB at most | -11.68 dB | -13.13 dB | -10.12 dB |
 | tidmix_switch | dummy, A B B A A B B A A B B A A B B A, dummy | 525 um² | systematic split of the tail current (switch_split) | 0.05 % at most | 0.0011 % | 0.0011 % | 0.0011 % |
 | tidmix_corr | segments interleaved 4 3 4 2 4 3 4 1 ... with A and B side by side, one common centroid | 19045 um² | largest bit-weight error against the unit (corr_weight) | 3 % at most | 2.19 % | 1.68 % | 2.49 % |
-| tidmix_lobuf | chain p above the shared vss rail, chain n its mirror image | 527 um² | LO crossing level at the switch gates (lobuf_crossing) | 1.1 V at least | 1.428 V | 1.346 V | 1.515 V |
+| tidmix_lobuf | chain p above the shared vss rail, chain n its mirror image, first two stages two fingers each | 617 um² | LO crossing level at the switch gates (lobuf_crossing) | 1.1 V at least | 1.472 V | 1.422 V | 1.538 V |
 | tidmix_load | R_L p n n p p n n p between dummies, R_f and C_L below | 2636 um² | the load's own droop to 80 MHz (load_droop) | 0.15 dB at most | 0.118 dB | 0.145 dB | 0.091 dB |
 
-These figures come from the extracted layouts, in the CI run of commit 0e75564 on a clean clone (`bash .ci/run`, 2026-12-25), where each of the five configurations ended in SIGNOFF PASS. The transconductor's row moved with Lg, which its bench carries too. The limits of the block rows are the plan's shares of the specification's budgets, not rows of the specification. The extracted unit weight of the correction array is about 29 % below the schematic's, because the drawn gate tracks load every squarer, so full scale is about 0.88 % of imbalance instead of 1.2 %.
+These figures come from the extracted layouts, in the CI run of commit 0e75564 on a clean clone (`bash .ci/run`, 2026-12-25), where each of the five configurations ended in SIGNOFF PASS, except the LO buffer's, which come from the CI run of e04e5b7 after its first two stages were doubled. The transconductor's row moved with Lg, which its bench carries too. The limits of the block rows are the plan's shares of the specification's budgets, not rows of the specification. The extracted unit weight of the correction array is about 29 % below the schematic's, because the drawn gate tracks load every squarer, so full scale is about 0.88 % of imbalance instead of 1.2 %.
 
 The switching pair carries the planted layout fault: tests/faults/switch_finger_crossed.patch lands the drain of one p-side finger on the out_n trunk, and the LVS check of signoff/tidmix_switch.toml must fail on it.
 

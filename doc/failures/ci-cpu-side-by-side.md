@@ -1,0 +1,7 @@
+# CI over its CPU budget with the worst-sample rows in
+
+The CI run of e04e5b7 on a clean clone took 307.6 user CPU minutes and 59 minutes of wall time, twice the budget of 150 CPU minutes. The droop took about 29 minutes a corner against 14.5 in the run of 0e75564, and the trim bench 33 minutes.
+
+signoff runs every point side by side, and the trim bench now starts up to six ngspice runs of its own, so most of the run had two to three times as many processes as cores. The cores share their execution units, so the same work took more CPU time, not only more wall time. A first clean-clone run, beside the session's own corner runs, went further and timed out the droop at 30 minutes.
+
+The droop's time-out is now 60 minutes, which only keeps the run from failing. No fix for the budget has been tried yet: running fewer points at once and the trim bench's runs one after another are the next steps. The row stands in signoff/pending.
