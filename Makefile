@@ -17,6 +17,10 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/tidmix_*.tcl))
 
 check: test signoff worst-check
 
+# points that signoff runs side by side: the cores, at most four. Each ngspice run takes one core, and
+# on this machine eight at once cost up to twice the CPU time of one alone (README, Run times).
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 # what the targets need on a fresh machine: ngspice from Debian, numpy, scipy and pytest from PyPI
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -31,7 +35,7 @@ test: deps $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps layout $(MODEL)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # the worst sample of the bench iip2_trim must be the one that the model bench of the same run ranks worst
 worst-check:

@@ -7,6 +7,8 @@
 Vrf1 rf_source rf_mid 0 sin(0 2m 2.46g)
 Vrf2 rf_mid 0 0 sin(0 2m 2.48g)
 
+* KLU solves the same matrices about a tenth faster than the default sparse solver.
+.options klu
 .save v(if_p) v(if_n) v(rf_in) i(vdd)
 .csparam supply_v={vdd}
 .tran 1p 90n 38n 2p

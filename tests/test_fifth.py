@@ -78,7 +78,7 @@ def test_bad_inputs_are_refused(change):
 
 def test_model_carries_a5_onto_the_beat(compiled, tmp_path):
     parameters = {**PARAMETERS, "a5": A5}
-    model.run(parameters, model.stimulus(PINS, fifth.OFFSETS), tmp_path, chain.SETTLE + chain.WINDOW, model=compiled)
+    model.run(parameters, model.stimulus(PINS, fifth.OFFSETS), tmp_path, model.MODEL_SETTLE + chain.WINDOW, model=compiled)
     time, output, _, _ = model.read_record(tmp_path / "model.data")
     result = model.two_tone_figures(time, output, fifth.OFFSETS)
 

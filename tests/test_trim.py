@@ -98,11 +98,11 @@ PINS = (0.0166 * cmath.rect(1, -1.79), 0.0165 * cmath.rect(1, -1.78))
 GATES = (0.030 * cmath.rect(1, 0.4), 0.0298 * cmath.rect(1, 0.2))
 
 
-def write_record(path, stop=151e-9, garble=False):
+def write_record(path, stop=chain.SETTLE + chain.WINDOW + 1e-9, garble=False):
     """A chain record in wrdata's layout: output, pin and gate with known phasors, 8 more columns."""
     start = chain.SETTLE
     steps = np.random.default_rng(3).uniform(1.0, 1.9, 40000) * 1e-12
-    time = 97e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = start - 3e-9 + np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= stop]
 
     def wave(phasors, frequencies):
@@ -128,7 +128,7 @@ def test_record_gives_known_pin_gate_and_output_phasors(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path / "run", stop=140e-9)
+    write_record(tmp_path / "run", stop=chain.SETTLE + chain.WINDOW - 10e-9)
     with pytest.raises(spectrum.RecordError):
         trim.read_run(tmp_path / "run")
 

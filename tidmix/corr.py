@@ -19,6 +19,9 @@ BEAT = chain.TONES[1] - chain.TONES[0]
 # The array alone is five times cheaper at a 10 ps step cap, and its IM2 current agrees with the
 # 2 ps run to 0.01 % in size and phase.
 ARRAY_STEP = 10e-12
+# The array alone keeps the 100 ns settle of its weight runs: its bias node once settled with a 65 ns
+# time constant, and the array's runs cost little.
+ARRAY_SETTLE = 100e-9
 
 
 def array_deck(header_text, cells, gate, levels, vdd, codes):
@@ -32,7 +35,7 @@ def array_deck(header_text, cells, gate, levels, vdd, codes):
     for code in codes:
         for bit, level in enumerate(chain.trim_bits(code)):
             control.append(f"alter vtrim{bit} dc = {level * vdd:g}")
-        control += [f"tran 1p {chain.SETTLE + chain.WINDOW:g} {chain.SETTLE - 2e-9:g} {ARRAY_STEP:g}",
+        control += [f"tran 1p {ARRAY_SETTLE + chain.WINDOW:g} {ARRAY_SETTLE - 2e-9:g} {ARRAY_STEP:g}",
                     f"wrdata array_{code:+d}.data i(vholdp) i(vholdn)"]
     return "\n".join([
         "* tidmix correction array alone, IM2 current per code",
@@ -101,7 +104,7 @@ def weights(header_text, cells, folder, gate, vdd, levels=None):
     added = {}
     for code in CODES:
         time, (into_p, into_n) = spectrum.read_wrdata(folder / f"array_{code:+d}.data", 2)
-        i_p, i_n = (spectrum.phasors(time, current, chain.SETTLE, chain.WINDOW, [BEAT], ARRAY_STEP)[0]
+        i_p, i_n = (spectrum.phasors(time, current, ARRAY_SETTLE, chain.WINDOW, [BEAT], ARRAY_STEP)[0]
                     for current in (into_p, into_n))
         # ngspice counts a source's current as entering its positive terminal from the circuit,
         # which is the current that the array injects into that node of the load.

@@ -30,7 +30,7 @@ def weights(header_text, cells, folder, vdd):
     found = {}
     for code in CODES:
         time, currents = spectrum.read_wrdata(folder / f"array_{code:+d}.data", 2)
-        found[code] = [spectrum.phasors(time, current, chain.SETTLE, chain.WINDOW, [corr.BEAT], corr.ARRAY_STEP)[0]
+        found[code] = [spectrum.phasors(time, current, corr.ARRAY_SETTLE, chain.WINDOW, [corr.BEAT], corr.ARRAY_STEP)[0]
                        for current in currents]
     base = found.pop(0)
     return {code: [value - zero for value, zero in zip(pair, base)] for code, pair in found.items()}

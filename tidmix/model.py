@@ -15,6 +15,8 @@ NEEDED = ["gain", "a_c", "b2_0", "f_out"]
 OPTIONAL = {"a5": 0.0, "b2_m": 0.0, "f_m": 1e6, "code": 0, **dict.fromkeys(TRIM, 0.0)}
 
 MODEL_STEP = 50e-12
+# The model's runs cost little, so they keep a settle long against its memory pole.
+MODEL_SETTLE = 100e-9
 BEAT = chain.TONES[1] - chain.TONES[0]
 NO_COMPRESSION = 1e3
 
@@ -106,7 +108,7 @@ class ModelTwoTone:
     im2: complex
 
 
-def two_tone(parameters, folder, pins, tone_dbm=-25.0, tones=chain.TONES, settle=chain.SETTLE, window=chain.WINDOW,
+def two_tone(parameters, folder, pins, tone_dbm=-25.0, tones=chain.TONES, settle=MODEL_SETTLE, window=chain.WINDOW,
              step=MODEL_STEP, model=None, name="model_two_tone"):
     """The model's two-tone, read with the transistor benches' extractor.
 
@@ -118,7 +120,7 @@ def two_tone(parameters, folder, pins, tone_dbm=-25.0, tones=chain.TONES, settle
     return two_tone_figures(time, output, offsets, tone_dbm, settle, window, step)
 
 
-def two_tone_figures(time, output, offsets, tone_dbm=-25.0, settle=chain.SETTLE, window=chain.WINDOW, step=MODEL_STEP):
+def two_tone_figures(time, output, offsets, tone_dbm=-25.0, settle=MODEL_SETTLE, window=chain.WINDOW, step=MODEL_STEP):
     first, second, im2 = spectrum.two_tone(time, output, settle, window, *offsets, max_step=step)
     return ModelTwoTone(spectrum.iip2_dbm(tone_dbm, (first, second), im2), (complex(first), complex(second)), complex(im2))
 

@@ -27,10 +27,11 @@ def trim_samples(header_text, cells, folder, vdd, samples, one_tone_seed):
     """Each sample at code 0 and at the code that the model chooses, the chain without mismatch, and the
     one-tone pairs of one sample and of the chain without mismatch.
 
-    Runs that need nothing from each other go side by side, one ngspice process each.
+    Runs that need nothing from each other go side by side, one ngspice process each, at most three at
+    once beside signoff's own points. Every wait inside the pool is on a run that was queued earlier.
     """
     f_out = load_pole(headers.plain(header_text), cells, folder / "load")
-    with ThreadPoolExecutor(max_workers=4 + len(samples)) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         nominal = pool.submit(trim.no_mismatch, header_text, cells, folder)
         shift = pool.submit(onetone.run, headers.seeded(header_text, one_tone_seed), cells, folder / "one_tone",
                             f"seed {one_tone_seed}")
