@@ -24,8 +24,6 @@ Calone_n alone_if_n vss 1p
 * run with that resistor made noiseless. The load's own noise lies at IF and is taken at 40 MHz from
 * the second load; tidmix.post refers it to the pin through the measured conversion gain with both
 * sidebands of the source. The commutation noise of the switches stays out of this estimate.
-* KLU solves the same matrices about a tenth faster than the default sparse solver.
-.options klu
 .control
 noise v(xtop.out_p,xtop.out_n) vrf lin 1 2.4g 2.4g
 alter rrf noisy=0
