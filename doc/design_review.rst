@@ -91,7 +91,8 @@ Where nothing covers a finding yet, the table says so.
        gate bias leaks into the 20 MHz bin.
      - moderate
      - Every Python bench checks ngspice's exit status and log, and every plain deck's post step checks
-       its log; 100 ns of settling.
+       its log; the chain's two-tone settles 30 ns, where one 150 ns run at seed 9 read the IIP2 within
+       0.14 dB of the window at 100 ns (failure note "Shorter settling in the two-tone reads the IIP2 off").
      - tests/test_header.py (a log with a transient-op fallback, a time-step failure, a failed measure
        and a non-zero exit each void the run); tests/test_post.py (a plain deck's log with the fallback
        fails its post step); tests/test_spectrum.py (truncated and garbled records fail).

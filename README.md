@@ -115,7 +115,24 @@ Two levers shrink the largest term: the buffer's mismatch itself, and the 20 MHz
 
 Doubling all four stages takes 3.6 dB off the rms shift for 0.75 mA more LO supply; doubling the last two alone takes nothing. An earlier run of the first three rows at 2 ps gave -4.75 and -0.22 dB. The 3 ps cap reads single samples up to 16 % off (see the failure note "One-tone step"), which is as large as the differences between the rows other than the four-stage one. Doubling the first two stages takes 1.3 dB off for 0.16 mA (0.3 mW) and 90 um² of layout, since they fit the drawn buffer's row pitch as two fingers each, while the last stages would need a new layout. That change is drawn: stages 1 and 2 are now 4/8 um (nfet/pfet) instead of 2/4 um. Eight samples at a 3 ps cap are few, so the 1.3 dB is an estimate within its own error, and the 30 samples of the CI run are the figure to go by. The second lever, a transconductor whose low-frequency current stays out of the switches, was not tried: it would change the signed-off input match and noise.
 
-On the present circuits (first two buffer stages doubled, commit b782d6d and after) the model's 30 samples at tt rank seed 15 worst at +38.4 dBm and seed 9 next at +40.4 dBm (run of 37c10f7 by `signoff sim`, 2 ps one-tone runs, extracted core), against seed 1 at +34.0 dBm with the first-cut buffer. `make model-corners` (same circuits, runs outside CI) put the worst of the 30 at +37.0 dBm at ss_cold (seed 9, then 24 and 15) and at +41.7 dBm at ff_hot (seed 15) with 28 of the 30 samples read: samples 16 and 17 at ff_hot ran past their time-out on a machine loaded with other runs and gave no figure. `make decomposition-seeds CORNER=ss_cold` (doc/decomposition_seeds_ss_cold.md, commit b782d6d, whose one-tone runs still used the 3 ps cap) read the chain at +38.8 dBm at seed 7 and +38.9 dBm at seed 8, the worst of seeds 1 to 8; its model column carries the 3 ps step error and is not used here. The runs of the worst sample at ss_cold and ff_hot (`make worst-corners`) and the decomposition at ff_hot and again at tt started in the same session but ran past their time-outs on the loaded machine, so they have no figures yet; signoff/pending lists them.
+On the present circuits (first two buffer stages doubled, commit b782d6d and after) the model's 30 samples at tt rank seed 15 worst at +38.4 dBm and seed 9 next at +40.4 dBm (CI run of e04e5b7, extracted core), against seed 1 at +34.0 dBm with the first-cut buffer. `make model-corners` (runs outside CI on the circuits of 37c10f7, which are the present ones) puts the worst of the 30 at +37.0 dBm at ss_cold (seed 9, then 24 and 15) and at +41.7 dBm at ff_hot (seed 15). Samples 16 and 17 at ff_hot, which the first run lost to a time-out, were run again alone from the same headers and netlists (tidmix.model_bench model, commit 6f1aa5b): +73.6 and +50.0 dBm, so all 60 samples are read and the worst stands.
+
+`make decomposition-seeds` reran seeds 1 to 8 on the present circuits at each corner (extracted core, code 0, one-tone runs at the 2 ps cap, two-tones with the 30 ns settle; doc/decomposition_seeds_tt.md, doc/decomposition_seeds_ff_hot.md and doc/decomposition_seeds_ss_cold.md, from commit 6f1aa5b: the tt run used its working tree just before that commit, the ss_cold run that of 75494ce, whose changes touch no bench of this target). Chain IIP2 and the model's IIP2 less the chain's:
+
+| seed | tt chain | tt model less chain | ss_cold chain | ss_cold model less chain | ff_hot chain | ff_hot model less chain |
+|---|---|---|---|---|---|---|
+| 1 | +47.6 dBm | -0.88 dB | +60.5 dBm | -7.50 dB | +50.1 dBm | +0.26 dB |
+| 2 | +58.0 dBm | -3.94 dB | +57.2 dBm | -4.79 dB | +55.8 dBm | -3.20 dB |
+| 3 | +65.2 dBm | -3.96 dB | +50.8 dBm | +0.55 dB | +65.1 dBm | -1.69 dB |
+| 4 | +50.4 dBm | -2.10 dB | +46.7 dBm | -2.18 dB | +51.7 dBm | -1.03 dB |
+| 5 | +47.2 dBm | +0.43 dB | +41.8 dBm | +1.18 dB | +52.3 dBm | -1.29 dB |
+| 6 | +56.9 dBm | -0.58 dB | +50.5 dBm | -0.09 dB | +65.1 dBm | -1.24 dB |
+| 7 | +44.9 dBm | +0.94 dB | +38.7 dBm | -0.12 dB | +50.7 dBm | +2.16 dB |
+| 8 | +43.5 dBm | +0.22 dB | +39.0 dBm | +0.19 dB | +48.1 dBm | +1.32 dB |
+
+The worst of seeds 1 to 8 on the chain is seed 8 at tt (+43.5 dBm) and ff_hot (+48.1 dBm) and seed 7 at ss_cold (+38.7 dBm), and at each corner the model ranks the same seed worst. At every seed where the chain reads below +50 dBm the model is within 1.5 dB of it at tt and ff_hot; at ss_cold it is within 1.5 dB at seeds 5, 7 and 8 and 2.18 dB low at seed 4 (+44.6 dBm against +46.7 dBm). One seed is on the other side of +50 dBm: seed 4 at tt, +50.4 dBm on the chain and +48.3 dBm in the model. At seed 4 the one-tone shift reads 1.0 uV (tt) and 1.7 uV (ss_cold) more than the chain's mismatch IM2, and in the chain the fifth-order product (3.6 and 4.3 uV) takes a further 2.2 and 3.7 uV off the bin by its angle, while in the model, whose coefficients are real, it takes off much less. Both misses are the model's placing of the fifth-order product against the mismatch IM2, the weak point named above, and both err on the safe side. They stay in signoff/pending with their figures. Seeds 2 and 3, near the floor, differ by up to 4 dB for the same reason.
+
+`make worst-corners` ran the model's worst sample of tt (seed 15) on the transistors at ss_cold and ff_hot with the code that the model chooses at each corner (commit 6f1aa5b, extracted core): +37.96 dBm untrimmed and +54.75 dBm trimmed at ss_cold (code -11, 35.5 % of full scale), +42.37 and +57.93 dBm at ff_hot (code -9, 29.0 %); the model's IIP2 from the one-tone shift is within 0.36 dB (ss_cold) and 0.71 dB (ff_hot) of the chain's. These rows are met at both corners, outside CI, and stand in signoff/pending for that reason. The aim of +34 dBm untrimmed at every corner is met by the model's worst of 30 at each corner (+37.0 dBm at ss_cold the least).
 
 ## Model and trim
 
