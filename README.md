@@ -76,7 +76,7 @@ Every figure below comes from one run of `signoff run signoff/tidmix.toml`, the 
 | trimmed IIP2 there, the model's code (project row) | +50 dBm at least | +57.4 dBm |  |  | extracted core | iip2_trim |
 | model IIP2 less the chain's there, in size (project row) | 1.5 dB at most | 0.64 dB |  |  | model and extracted core | iip2_trim |
 
-The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 32 CPU minutes. Its last figures (+49.7 and +76.1 dBm, code 0 from tt) are from `make iip2-hold` on the circuits of 19b4fdc, before the LO buffer's first stages were doubled and before the seed pick moved to DC sweeps, and it was not rerun on the present circuits; it stands in signoff/pending for that reason. S11 at ff_hot is met against the specification's -8 dB but short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
+The stretch row of the trimmed IIP2 at ss_cold and ff_hot is not run in CI, since its two corners cost about 16 CPU minutes. `make iip2-hold` on the present circuits (commit 6f1aa5b, extracted core) holds the code that the model chooses at tt (-11 at seed 9) at the other corners: +46.8 dBm at ss_cold and +66.9 dBm at ff_hot, against the stretch limit of +45 dBm. It stands in signoff/pending because it runs outside CI. S11 at ff_hot is met against the specification's -8 dB but short of the -10 dB that the plan keeps at the worst corner, which is the price of the droop margin at ss_cold (see the failure note "Droop at ss_cold from the MIM corner").
 
 The IIP2 seed is the sample with the largest switch-pair and LO-buffer offsets among seeds 1 to 30 in DC benches. Every bench picks it at tt, whatever its own corner, so every corner runs the same sample. tidmix/offsets.py sweeps each LO stage's input around its trip point in DC, weights each stage's trip offset by the slew at that stage's input in a run without mismatch, and adds the switch pair's DC split at the bench LO's edge rate; drive is left out, as the module says. On the present extracted core it picks seed 9 (0.58 ps, most of it from stages 2 and 4), which the model ranks second worst of the 30: +39.8 dBm untrimmed at tt, +56.5 dBm with the model's code -11. The former ramp pick, which read only the first two stages, had picked seed 2, whose IM2 lay near the floor, so the trim was not exercised; a transient check of five seeds on the first-cut buffer found the DC pick's signs right and its sizes 1.7 to 2.7 times too small, since it leaves out the part of each delay that the output current sets.
 
@@ -155,7 +155,7 @@ The one-tone shift is the change of the differential output's mean when one tone
 
 The 30-sample bench (model) runs the one-tone pair of its own sample and leaves out the run without mismatch and a5, since thirty samples cannot each repeat them within the CPU budget. This stands in signoff/pending with its size: the shift without mismatch and the fifth-order floor move the worst sample by a few tenths of a dB.
 
-Every trimmed row lets the model choose the code. It maps the chain's 20 MHz phasor at code 0, less the phasor of the chain without mismatch, and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. Taking the floor off first makes the code cancel b2 + b2_trim and leave the fifth-order product alone, which a trim could cancel at one tone level only. The bench then runs the chain at that code and prints the model's predicted IM2, the floor put back, and its error. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
+Every trimmed row lets the model choose the code. It maps the chain's 20 MHz phasor at code 0, less the phasor of the chain without mismatch, and the array's bit weights onto the array's axis, runs the compiled model at all 63 codes in one deck, and takes the code with the least IM2 at 20 MHz. Taking the floor off first makes the code cancel b2 + b2_trim and leave the fifth-order product alone, which a trim could cancel at one tone level only. The bench then runs the chain at that code and prints the model's predicted IM2, the floor put back, and its error. A trimmed figure reads a residual of a few microvolts, and the 20 MHz bin of the chain wanders by about 1 uV from one 50 ns window to the next with no trend, so a trimmed IIP2 near +57 dBm carries about 1 dB of that wander (failure note "Shorter settling in the two-tone reads the IIP2 off"). The chain's two-tones settle 30 ns before their 50 ns window. The model is also run at the close-spaced 1 MHz beat with the same code (close_residual_pct); since only the 20 MHz beat is known in CI, the quadrature part is held there as memory with its corner at 20 MHz, which makes that figure pessimistic.
 
 `make beat-fit` (schematic, tt, circuits of 19b4fdc) found no IM2 memory: at the schematic IIP2 seed the mismatch IM2 stays within 2.3 degrees and 4.1 % from 5 to 40 MHz, and the fit misses the 10 MHz check beat by 2.1 %. The close-spaced spectrum (model on schematic parameters, run of c0a336c named in doc/spectrum.md, blockers at LO + 4 and LO + 5 MHz at -25 dBm) puts the IM2 at 1 MHz at +51.0 dBm IIP2 at code 0 and +75.6 dBm at code -2 on the schematic sample.
 
