@@ -229,8 +229,10 @@ Where nothing covers a finding yet, the table says so.
    * - X5
      - CI used 148 of its 150 CPU minutes with one mode.
      - serious
-     - Seed pick from DC sweeps, a shorter chain bench, the corner runs of the new rows in make targets.
-     - The measured run times in the README.
+     - Seed pick from DC sweeps, a shorter chain bench, the corner runs of the new rows in make targets;
+       two-tones settling 30 ns, KLU, four signoff points and three trim runs at once.
+     - The measured run times in the README: 227.6 CPU minutes in the CI run of 843fe54, still over the
+       budget (signoff/pending, ci_cpu_150 and ci_single_mode_125).
    * - X6
      - trim.py was a grab-bag, and three modules imported in a circle.
      - minor
@@ -254,8 +256,10 @@ Where nothing covers a finding yet, the table says so.
    * - Y4
      - The droop could not fit its planned CPU time.
      - serious
-     - The droop is budgeted at its measured cost; the project's corner runs went to make targets.
-     - The measured run times in the README.
+     - The droop is budgeted at its measured cost; the project's corner runs went to make targets; KLU
+       in the droop deck. reltol 1e-3 moved the droop by 0.03 dB and was not taken.
+     - The measured run times in the README: about 23 minutes a corner in the CI run of 843fe54, over
+       the 20 minutes a bench (signoff/pending, ci_cpu_150).
    * - Y5
      - The IIP2 and model runs were undercounted and depended on each other.
      - serious
@@ -283,8 +287,10 @@ Where nothing covers a finding yet, the table says so.
      - The corner rows rested on a method checked only at tt.
      - serious
      - The decomposition also at ss_cold and ff_hot, with the model's error at each seed.
-     - ``make decomposition CORNER=ss_cold`` and ``CORNER=ff_hot`` (doc/decomposition_ss_cold.md and
-       doc/decomposition_ff_hot.md).
+     - ``make decomposition-seeds CORNER=...`` at tt, ss_cold and ff_hot on the present circuits
+       (doc/decomposition_seeds_tt.md, doc/decomposition_seeds_ss_cold.md and
+       doc/decomposition_seeds_ff_hot.md, commit 6f1aa5b); the misses at seed 4 stand in signoff/pending
+       as model_floor_angle. ``make worst-corners`` runs the worst sample of tt at the other corners.
    * - Z5
      - The specification's seed was no longer one fixed seed.
      - serious

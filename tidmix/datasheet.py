@@ -131,9 +131,10 @@ WEIGHT = re.compile(r"^weight\s+([-+]\d+):\s+([0-9.eE+-]+) uV at ([-+0-9.]+) deg
 def trim_weights(run, pins):
     """The model's bit weights, from the sizes of the array's IM2 at the output that the trim bench printed.
 
-    A weight w at the output is w / (2 |A1 A2| |pole|) per |x|^2. Each side keeps its own sign, the
-    positive codes' array adding and the negative codes' taking away, which is all that the choice of
-    a code by its size needs.
+    A weight w at the output is w / (2 |A1 A2| |pole|) per |x|^2. A positive code draws its IM2
+    current from the output that lowers the differential mean, so it adds negative b2 and a negative
+    code positive b2: at the IIP2 seed of the CI run of 843fe54 the one-tone shift was -39.6 uV and the
+    trim bench's code on the chain -11. main() refuses a run in which the two disagree.
     """
     path = Path(run) / "spec" / "iip2_trim" / "tt" / "command.log"
     values = figures(path)
@@ -151,8 +152,8 @@ def trim_weights(run, pins):
     scale = 2 * abs(pins[0]) * abs(pins[1]) * pole
     weights = {}
     for bit in (1, 2, 4, 8, 16):
-        weights[f"t_p{bit}"] = sizes[bit] / scale
-        weights[f"t_n{bit}"] = -sizes[-bit] / scale
+        weights[f"t_p{bit}"] = -sizes[bit] / scale
+        weights[f"t_n{bit}"] = sizes[-bit] / scale
     return weights, trim
 
 
@@ -198,6 +199,10 @@ def main(argv=None):
         if iip2_seed not in seeds:
             raise RunError(f"the trim bench's seed {iip2_seed} is not among the model samples")
         weights, trim = trim_weights(run, seeds[iip2_seed]["pins"])
+        own = best(seeds[iip2_seed]["parameters"]["b2_0"], weights)
+        if own and trim["code"] and (own > 0) != (trim["code"] > 0):
+            raise RunError(f"at seed {iip2_seed} the model's weights choose code {own:+d} and the trim bench's chain "
+                           f"code {int(trim['code']):+d}: the weights' sign is wrong")
 
         # 30 samples, untrimmed and with each sample's own best code
         trimmed = {}

@@ -46,26 +46,26 @@ The sign-off corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high
 
 <!-- results: written by make datasheet -->
 
-Every figure below is from one `signoff run signoff/tidmix.toml` at commit 0e75564, the run that CI makes. Transistor figures come from the five core blocks extracted and the bias and coils from their schematics; model figures come from the Verilog-A model with its parameters from block runs in the same bench. The margin is the distance to the limit at the worst corner, positive where the row is met.
+Every figure below is from one `signoff run signoff/tidmix.toml` at commit 843fe54-dirty, the run that CI makes. Transistor figures come from the five core blocks extracted and the bias and coils from their schematics; model figures come from the Verilog-A model with its parameters from block runs in the same bench. The margin is the distance to the limit at the worst corner, positive where the row is met.
 
 | row | limit | unit | tt | ss_cold | ff_hot | margin | from |
 |---|---|---|---|---|---|---|---|
-| conversion gain from the RF pin to the differential output at 60 and 80 MHz, small signal | at least 10 | dB | 14.4 | 15.36 | 12.85 | +2.85 | extracted core |
-| differential IIP2 at code 0 and the IIP2 seed, tones at 2.46 and 2.48 GHz, -25 dBm each | at least 28 | dBm | 67.09 | 49.74 | 76.11 | +21.7 | extracted core |
-| differential IIP2 at the IIP2 seed with the code that the model chooses | at least 50 | dBm | 67.09 |  |  | +17.1 | extracted core |
-| untrimmed differential IIP2 from the model, worst of the mismatch seeds at typical | at least 28 | dBm | 38.28 |  |  | +10.3 | model |
+| conversion gain from the RF pin to the differential output at 60 and 80 MHz, small signal | at least 10 | dB | 14.4 | 15.38 | 12.85 | +2.85 | extracted core |
+| differential IIP2 at code 0 and the IIP2 seed, tones at 2.46 and 2.48 GHz, -25 dBm each | at least 28 | dBm | 39.9 | 36.45 | 42.64 | +8.45 | extracted core |
+| differential IIP2 at the IIP2 seed with the code that the model chooses | at least 50 | dBm | 57.38 |  |  | +7.38 | extracted core |
+| untrimmed differential IIP2 from the model, worst of the mismatch seeds at typical | at least 28 | dBm | 38.43 |  |  | +10.4 | model |
 | input reflection at 2.4 GHz with the LO static, coil models included | at most -8 | dB | -10.91 | -11.61 | -9.877 | +1.88 | extracted core |
 | transconductor current error 2 us after a 10 us supply ramp, against its final value | at most 2 | % | 2.464e-06 | 1.3e-06 | 1.698e-06 | +2 | extracted core |
-| total supply power with the LO running, LO buffer included | at most 14 | mW | 8.601 |  |  | +5.4 | extracted core |
-| largest deviation of the conversion gain up to 80 MHz IF from its value at 1 MHz | at most 0.5 | dB | 0.0423 | 0.4041 | 0.1964 | +0.0959 | extracted core |
+| total supply power with the LO running, LO buffer included | at most 14 | mW | 8.973 |  |  | +5.03 | extracted core |
+| largest deviation of the conversion gain up to 80 MHz IF from its value at 1 MHz | at most 0.5 | dB | 0.0341 | 0.4075 | 0.2 | +0.0925 | extracted core |
 | least phase margin of every negative-feedback loop in the bias, with its real loads | at least 60 | deg | 89.34 | 79.32 | 93.04 | +19.3 | extracted core |
 | the whole circuit converts the -25 dBm two-tone to 60 and 80 MHz with its own bias and LO buffers | at least 10 | dB | 14.46 |  |  | +4.46 | extracted core |
-| the whole circuit converts the -25 dBm two-tone to 60 and 80 MHz with its own bias and LO buffers | at least 10 | dB | 14.46 | 15.49 | 12.89 | +2.89 | extracted core |
-| magnitude of the model's conversion gain less the transistors' at the same corner | at most 1 | dB | 0.0261 | 0.1542 | 0.1479 | +0.846 | model |
+| the whole circuit converts the -25 dBm two-tone to 60 and 80 MHz with its own bias and LO buffers | at least 10 | dB | 14.46 | 15.52 | 12.88 | +2.88 | extracted core |
+| magnitude of the model's conversion gain less the transistors' at the same corner | at most 1 | dB | 0.0271 | 0.1496 | 0.1475 | +0.85 | model |
 | self-checking bench and reset test of the trim register, failures counted | at most 0 |  | 0 |  |  | +0 | logic and flow |
 | routing, DRC and antenna violations of the trim register through the kit's OpenROAD flow | at most 0 |  | 0 |  |  | +0 | logic and flow |
 | worst setup and hold slack of the trim register at the slow and fast corners with a 5 % derate | at least 0 | ns | 0.118 |  |  | +0.118 | logic and flow |
-| DSB noise figure, an estimate from .noise with the switches held (stretch) | at most 12 | dB | 8.434 | 8.553 | 8.09 | +3.45 | extracted core |
+| DSB noise figure, an estimate from .noise with the switches held (stretch) | at most 12 | dB | 8.444 | 8.546 | 8.095 | +3.45 | extracted core |
 | trimmed IIP2 at the slow and fast corners with the code chosen at typical (stretch) | at least 45 | dBm |  |  |  |  | not in this run |
 
 <!-- end of results -->
@@ -100,15 +100,15 @@ The swept transistor curves come from `make curves` (doc/plots/curves.md names i
 
 <!-- model curves: written by make datasheet -->
 
-Model runs of `make datasheet` on the parameters of the same run (0e75564).
+Model runs of `make datasheet` on the parameters of the same run (843fe54-dirty).
 
 | model figure, tt | value |
 |---|---|
-| worst untrimmed IIP2 of 30 samples | +38.3 dBm (seed 1) |
-| worst trimmed IIP2 of 30 samples, each with its own code | +67.3 dBm |
-| IIP2 seed | 2, code -1 by the sample's b2 (the trim bench chose +0) |
-| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code 0 | +64.6 to +64.7 dBm |
-| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code -1 | +71.8 to +71.8 dBm |
+| worst untrimmed IIP2 of 30 samples | +38.4 dBm (seed 15) |
+| worst trimmed IIP2 of 30 samples, each with its own code | +67.4 dBm |
+| IIP2 seed | 9, code -11 by the sample's b2 (the trim bench chose -11) |
+| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code 0 | +40.3 to +40.4 dBm |
+| IIP2 at the IIP2 seed from 1 to 40 MHz of beat, code -11 | +77.1 to +77.1 dBm |
 
 <!-- end of model curves -->
 
