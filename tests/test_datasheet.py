@@ -52,13 +52,14 @@ def write_trim_log(root, lines):
     (folder / "command.log").write_text("seed = 2\ncode = 0\nuntrimmed_iip2_dbm = 67\niip2_dbm = 67\nmodel_f_out = 4.8e8\n" + lines)
 
 
-def test_trim_weights_keep_size_and_side(tmp_path):
+def test_trim_weights_keep_size_and_give_positive_codes_negative_b2(tmp_path):
     lines = "".join(f"weight {sign * bit:+3d}: {3.5 * bit:.4f} uV at {175 if sign > 0 else -4:+.2f} deg\n"
                     for bit in (1, 2, 4, 8, 16) for sign in (1, -1))
     write_trim_log(tmp_path, lines)
     weights, trim = datasheet.trim_weights(tmp_path, [0.014, 0.014])
     assert weights["t_p2"] == pytest.approx(2 * weights["t_p1"])
-    assert weights["t_p1"] > 0 > weights["t_n1"]
+    # a positive code draws its IM2 current from the output that lowers the differential mean
+    assert weights["t_p1"] < 0 < weights["t_n1"]
     assert trim["code"] == 0
 
 
