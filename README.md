@@ -116,7 +116,7 @@ Two levers shrink the largest term: the buffer's mismatch itself, and the 20 MHz
 
 Doubling all four stages takes 3.6 dB off the rms shift for 0.75 mA more LO supply; doubling the last two alone takes nothing. An earlier run of the first three rows at 2 ps gave -4.75 and -0.22 dB. The 3 ps cap reads single samples up to 16 % off (see the failure note "One-tone step"), which is as large as the differences between the rows other than the four-stage one. Doubling the first two stages takes 1.3 dB off for 0.16 mA (0.3 mW) and 90 um² of layout, since they fit the drawn buffer's row pitch as two fingers each, while the last stages would need a new layout. That change is drawn: stages 1 and 2 are now 4/8 um (nfet/pfet) instead of 2/4 um. Eight samples at a 3 ps cap are few, so the 1.3 dB is an estimate within its own error, and the 30 samples of the CI run are the figure to go by. The second lever, a transconductor whose low-frequency current stays out of the switches, was not tried: it would change the signed-off input match and noise.
 
-On the present circuits (first two buffer stages doubled, commit b782d6d and after) the model's 30 samples at tt rank seed 15 worst at +38.4 dBm and seed 9 next at +40.4 dBm (CI run of e04e5b7, extracted core), against seed 1 at +34.0 dBm with the first-cut buffer. `make model-corners` (runs outside CI on the circuits of 37c10f7, which are the present ones) puts the worst of the 30 at +37.0 dBm at ss_cold (seed 9, then 24 and 15) and at +41.7 dBm at ff_hot (seed 15). Samples 16 and 17 at ff_hot, which the first run lost to a time-out, were run again alone from the same headers and netlists (tidmix.model_bench model, commit 6f1aa5b): +73.6 and +50.0 dBm, so all 60 samples are read and the worst stands.
+On the present circuits (first two buffer stages doubled, commit b782d6d and after) the model's 30 samples at tt rank seed 15 worst at +38.4 dBm and seed 9 next at +40.4 dBm (CI runs of e04e5b7 and 843fe54, extracted core), against seed 1 at +34.0 dBm with the first-cut buffer. `make model-corners` (runs outside CI on the circuits of 37c10f7, which are the present ones) puts the worst of the 30 at +37.0 dBm at ss_cold (seed 9, then 24 and 15) and at +41.7 dBm at ff_hot (seed 15). Samples 16 and 17 at ff_hot, which the first run lost to a time-out, were run again alone from the same headers and netlists (tidmix.model_bench model, commit 6f1aa5b): +73.6 and +50.0 dBm, so all 60 samples are read and the worst stands.
 
 `make decomposition-seeds` reran seeds 1 to 8 on the present circuits at each corner (extracted core, code 0, one-tone runs at the 2 ps cap, two-tones with the 30 ns settle; doc/decomposition_seeds_tt.md, doc/decomposition_seeds_ff_hot.md and doc/decomposition_seeds_ss_cold.md, from commit 6f1aa5b: the tt run used its working tree just before that commit, the ss_cold run that of 75494ce, whose changes touch no bench of this target). Chain IIP2 and the model's IIP2 less the chain's:
 
@@ -245,7 +245,7 @@ What changed against the CI run of e04e5b7 (307.6 CPU minutes, 59 min of wall ti
 - KLU in the chain and droop decks, about a tenth faster; the droop read 0.4075 dB at ss_cold with it, as before. The noise deck cannot use it (failure note "KLU refuses the noise deck").
 - signoff runs four points at once and the trim bench three runs, where before signoff ran eight and the trim bench up to six: on this machine a fixed CPU-bound test process (numpy and a Python loop, one thread) took 1.2 CPU seconds alone; beside three others it took the same in one test and up to 1.6 times as much in another, and beside five to seven others up to 1.35 times as much in one test and 1.8 times in the other, which is what inflated the run of e04e5b7.
 
-Tried and kept out, each on the droop at ss_cold: reltol 1e-3 in place of 1e-4 took a fifth off the CPU time but read the droop 0.38 dB against 0.41 dB, past the 0.01 dB that the plan allows; a 10 ps step cap read it 0.05 dB low in an earlier session. Shortening the one-tone runs of the model bench was read from the CI records of e04e5b7: with 10 LO periods of settling in place of 20 every sample's shift moves by about 1.9 uV, so those runs stay as they are. Neither the CPU budget of 150 minutes nor the aim of 125 is met: the droop's three 1.1 us runs and the model's 30 one-tone pairs make half of the run, and both stand in signoff/pending with these figures. The stretch bench iip2_hold, the corner runs of the model and the worst sample, the decomposition, the beat fit, the spectrum, the curves and the crossings run outside CI.
+Tried and kept out, each on the droop at ss_cold: reltol 1e-3 in place of 1e-4, together with KLU, took a fifth off the CPU time of the default solver at 1e-4 but read the droop 0.38 dB against 0.41 dB, past the 0.01 dB that the plan allows; a 10 ps step cap read it 0.05 dB low in an earlier session. Shortening the one-tone runs of the model bench was read from the CI records of e04e5b7: with 10 LO periods of settling in place of 20 every sample's shift moves by about 1.9 uV, so those runs stay as they are. Neither the CPU budget of 150 minutes nor the aim of 125 is met: the droop's three 1.1 us runs and the model's 30 one-tone pairs make half of the run, and both stand in signoff/pending with these figures. The stretch bench iip2_hold, the corner runs of the model and the worst sample, the decomposition, the beat fit, the spectrum, the curves and the crossings run outside CI.
 
 ## Status
 
