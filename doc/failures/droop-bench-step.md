@@ -7,3 +7,11 @@ The cause is the step cap. At 10 ps the integration error is not common to every
 The droop and gain decks now run at a 5 ps cap. Under the same load on the machine a 5 ps run took about as long as a 10 ps one (12 minutes), and a 2 ps run 22 minutes.
 
 With the bench corrected, the true droop at ss_cold stood at 0.50 to 0.51 dB, so the design needed more margin. That is the fourth attempt in the failure note "Droop at ss_cold from the MIM corner".
+
+## Tried again for the CPU budget
+
+Two cheaper settings of the droop deck were run at ss_cold on the extracted core from the deck of the CI run of 843fe54 (scratch runs outside CI, one thread each, two at once), against that run's 0.4075 dB (5 ps cap, trapezoidal, 98 ns settle, KLU, 23.2 minutes):
+- a 7 ps cap with 28 ns of settling: 0.4634 dB, the 1 MHz gain 0.13 dB high, in 14.5 CPU minutes;
+- Gear integration at a 10 ps cap: 0.3108 dB, in 22.3 CPU minutes, no cheaper.
+
+Both miss the 0.01 dB that the plan allows by far, so the droop keeps its 5 ps cap and trapezoidal integration.
