@@ -26,7 +26,7 @@ EDGE = 30e-12
 # At seed 9 (tt and ss_cold, extracted core, code 0 and -11) one 150 ns run read the gain the same to
 # 0.0001 dB in 50 ns windows starting anywhere from 20 to 100 ns, and the 20 MHz IM2 wandered by about
 # 1 uV from window to window with no trend: the IIP2 at a 30 ns start was within 0.14 dB of the one
-# at 100 ns at code 0, and within the same 1 dB scatter at code -11 (failure note "Two-tone settle").
+# at 100 ns at code 0, and within the same 1 dB scatter at code -11 (failure note "Shorter settling in the two-tone reads the IIP2 off").
 SETTLE = 30e-9
 WINDOW = 50e-9
 STEP = 2e-12

@@ -245,7 +245,7 @@ What changed against the CI run of e04e5b7 (307.6 CPU minutes, 59 min of wall ti
 - KLU in the chain and droop decks, about a tenth faster; the droop read 0.4075 dB at ss_cold with it, as before. The noise deck cannot use it (failure note "KLU refuses the noise deck").
 - signoff runs four points at once and the trim bench three runs, where before signoff ran eight and the trim bench up to six: on this machine a fixed CPU-bound test process (numpy and a Python loop, one thread) took 1.2 CPU seconds alone; beside three others it took the same in one test and up to 1.6 times as much in another, and beside five to seven others up to 1.35 times as much in one test and 1.8 times in the other, which is what inflated the run of e04e5b7.
 
-Tried and kept out, each on the droop at ss_cold: reltol 1e-3 in place of 1e-4, together with KLU, took a fifth off the CPU time of the default solver at 1e-4 but read the droop 0.38 dB against 0.41 dB, past the 0.01 dB that the plan allows; a 10 ps step cap read it 0.05 dB low in an earlier session, a 7 ps cap with 28 ns of settling 0.46 dB, and Gear integration at a 10 ps cap 0.31 dB at no saving (failure note "Droop bench step", scratch runs on the deck of the CI run of 843fe54). Shortening the one-tone runs of the model bench was read from the CI records of e04e5b7: with 10 LO periods of settling in place of 20 every sample's shift moves by about 1.9 uV, so those runs stay as they are. Neither the CPU budget of 150 minutes nor the aim of 125 is met: the droop's three 1.1 us runs and the model's 30 one-tone pairs make half of the run, and both stand in signoff/pending with these figures. The stretch bench iip2_hold, the corner runs of the model and the worst sample, the decomposition, the beat fit, the spectrum, the curves and the crossings run outside CI.
+Tried and kept out, each on the droop at ss_cold: reltol 1e-3 in place of 1e-4, together with KLU, took a fifth off the CPU time of the default solver at 1e-4 but read the droop 0.38 dB against 0.41 dB, past the 0.01 dB that the plan allows; a 10 ps step cap read it 0.05 dB low in an earlier session, a 7 ps cap with 28 ns of settling 0.46 dB, and Gear integration at a 10 ps cap 0.31 dB at no saving (failure note "Droop bench read 0.05 dB low at its 10 ps step cap", scratch runs on the deck of the CI run of 843fe54). Shortening the one-tone runs of the model bench was read from the CI records of e04e5b7: with 10 LO periods of settling in place of 20 every sample's shift moves by about 1.9 uV, so those runs stay as they are. Neither the CPU budget of 150 minutes nor the aim of 125 is met: the droop's three 1.1 us runs and the model's 30 one-tone pairs make half of the run, and both stand in signoff/pending with these figures. The stretch bench iip2_hold, the corner runs of the model and the worst sample, the decomposition, the beat fit, the spectrum, the curves and the crossings run outside CI.
 
 ## Status
 
