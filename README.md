@@ -222,7 +222,7 @@ Results land in build/, which is not committed.
 
 ## Run times
 
-Measured in the CI run of commit 843fe54 on a clean clone with an empty HOME, on 8 cores, with nothing else of the session's running (`/usr/bin/time -v bash .ci/run`, 2026-12-25). The whole of `.ci/run` took 61 min 30 s of wall time and 227.6 minutes of user CPU time (1.4 minutes of system time): over the budget of 150 CPU minutes and the aim of 125 for this mode. Every configuration ended in SIGNOFF PASS, tidmix with all 18 rows met in 47 minutes and its 3 faults caught in 11 minutes, and `make worst-check` found the trim bench's worst sample (15) to be the model bench's. signoff ran four points at once (`-j 4`, the Makefile's JOBS), each ngspice run on one thread, and the trim bench three runs of its own at once, so the cores were never oversubscribed, and the wall time of a single-run point is close to its CPU time. The times below are the wall times of each point, from its run folder in build/signoff. The commits after 843fe54 change this README, signoff/pending, the documents, tidmix/datasheet.py and its test; on the last of them `python3 -m pytest -q tests` passed its 212 tests here, and the whole CI run was not repeated.
+Measured in the CI run of commit 843fe54 on a clean clone with an empty HOME, on 8 cores, with nothing else of the session's running (`/usr/bin/time -v bash .ci/run`, 2026-12-25). The whole of `.ci/run` took 61 min 30 s of wall time and 227.6 minutes of user CPU time (1.4 minutes of system time): over the budget of 150 CPU minutes and the aim of 125 for this mode. Every configuration ended in SIGNOFF PASS, tidmix with all 18 rows met in 47 minutes and its 3 faults caught in 11 minutes, and `make worst-check` found the trim bench's worst sample (15) to be the model bench's. signoff ran four points at once (`-j 4`, the Makefile's JOBS), each ngspice run on one thread, and the trim bench three runs of its own at once, so the cores were never oversubscribed, and the wall time of a single-run point is close to its CPU time. The times below are the wall times of each point, from its run folder in build/signoff. The commits after 843fe54 change this README, signoff/pending, the documents, tidmix/datasheet.py and its test, and a comment in tidmix/chain.py; on the last of them `python3 -m pytest -q tests` passed its 212 tests here, and the whole CI run was not repeated.
 
 | bench (ngspice runs in each point) | tt | ss_cold | ff_hot |
 |---|---|---|---|
