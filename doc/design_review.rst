@@ -252,7 +252,9 @@ Where nothing covers a finding yet, the table says so.
      - Every trimmed row takes b2 from the chain's own code-0 phasor less the chain's phasor without
        mismatch, so the code cancels b2 + b2_trim and not the fifth-order product.
      - The iip2_trim bench, for both of its samples; tests/test_trim.py (the code with the floor taken off, and the
-       prediction with it put back).
+       prediction with it put back); tests/test_datasheet.py holds the sign of the datasheet's bit weights,
+       and ``make datasheet`` refuses a run whose model code at the IIP2 seed differs in sign from the
+       trim bench's (failure note "Datasheet trim codes of the wrong sign").
    * - Y4
      - The droop could not fit its planned CPU time.
      - serious
@@ -271,7 +273,9 @@ Where nothing covers a finding yet, the table says so.
      - serious
      - Seed pick from DC sweeps at tt; per-sample transients only in the model and trim benches; the
        corner runs of the 30 samples in a make target.
-     - The measured run times in the README; signoff/pending.
+     - The measured run times in the README; signoff/pending. The one-tone runs keep 20 LO periods of
+       settling: read from the 30 records of the CI run of e04e5b7, 10 periods move every shift by about
+       1.9 uV (README, Run times).
    * - Z2
      - The worst sample might lie outside the array's reach.
      - serious, not confirmed
