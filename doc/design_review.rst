@@ -223,7 +223,7 @@ Where nothing covers a finding yet, the table says so.
    * - X4
      - The model had no fifth-order term.
      - moderate
-     - a5 |x|^4 xi in the model, fitted from the chain without mismatch.
+     - a5 ``|x|^4 xi`` in the model, fitted from the chain without mismatch.
      - tests/test_fifth.py recovers a known a5 from synthetic records and from the compiled model; the
        worst-sample rows and the decomposition carry a5. The 30-sample bench leaves it out (signoff/pending).
    * - X5
