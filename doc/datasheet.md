@@ -23,7 +23,7 @@ The two coils are lumped models with a Q of 8 and sit outside the drawn core. Th
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | rf_in | input | RF input, 50 ohm, 2.40 to 2.50 GHz, through the on-chip gate coil Lg |
-| lo_p, lo_n | input | differential LO, 0 to vdd square waves at 2.40 GHz with edges of about 30 ps, from 50 ohm |
+| lo_p, lo_n | input | differential LO, 0 to vdd square waves of 50 % duty cycle at 2.40 GHz with edges of about 30 ps, from 50 ohm |
 | if_p, if_n | output | differential baseband output, DC near vdd minus 0.3 V, for 1 pF in parallel with 10 kohm per side |
 | trim0 .. trim5 | input | trim word, static while the mixer runs; trim5 is the sign and trim4 to trim0 the magnitude |
 | clk, rst_n, sdi, sle, sdo | digital | serial interface of the trim register tidmix_trim (logic/README.md) |
@@ -76,7 +76,7 @@ The trimmed IIP2 at the slow and fast corners (a stretch row) runs outside CI fo
 
 The trim word is sign and magnitude. Code +k (trim5 low, magnitude k) steers k units of the array A's IM2 current into out_p, code -k (trim5 high) steers k units of array B's into out_n, and code 0 injects nothing. Every segment conducts at every code, and the code only steers its drain current between an output and vdd, so the mixer's operating point moves little with the code. The register holds the word while the mixer runs; a new word is shifted in serially and copied to trim[5:0] on one clock edge, so the array never passes through intermediate codes.
 
-The code is chosen per part at production test: the model in model/tidmix_model.va, with its parameters from the block runs of the same corner, chooses the code that cancels the differential IM2 at the bench's 20 MHz beat.
+The code is chosen per part at production test: the model in model/tidmix_model.va, with its parameters from the block runs of the same corner, chooses the code that cancels the differential IM2 at the bench's 20 MHz beat. The IIP2 figures and the chosen code assume an LO of exactly 50 % duty cycle at the pins; a duty-cycle error adds differential IM2 that a code chosen at 50 % does not cancel.
 
 Every segment's DC current goes to its output or to vdd, so a code moves the differential DC output by about 0.28 mV a step. `make curves` (run at commit c0a336c, extracted core, no mismatch, doc/plots/curves.md) gives:
 
