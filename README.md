@@ -222,7 +222,7 @@ Results land in build/, which is not committed.
 
 ## Run times
 
-Measured in the CI run of commit 843fe54 on a clean clone with an empty HOME, on 8 cores, with nothing else of the session's running (`/usr/bin/time -v bash .ci/run`, 2026-12-25). The whole of `.ci/run` took 61 min 30 s of wall time and 227.6 minutes of user CPU time (1.4 minutes of system time): over the budget of 150 CPU minutes and the aim of 125 for this mode. Every configuration ended in SIGNOFF PASS, tidmix with all 18 rows met in 47 minutes and its 3 faults caught in 11 minutes, and `make worst-check` found the trim bench's worst sample (15) to be the model bench's. signoff ran four points at once (`-j 4`, the Makefile's JOBS), each ngspice run on one thread, and the trim bench three runs of its own at once, so the cores were never oversubscribed, and the wall time of a single-run point is close to its CPU time. The times below are the wall times of each point, from its run folder in build/signoff. The commits after 843fe54 change this README, signoff/pending, the documents, tidmix/datasheet.py and its test, and a comment in tidmix/chain.py; on the last of them `python3 -m pytest -q tests` passed its 212 tests here, and the whole CI run was not repeated.
+Measured in the CI run of commit 843fe54 on a clean clone with an empty HOME, on 8 cores, with nothing else of the session's running (`/usr/bin/time -v bash .ci/run`, 2026-12-25). The whole of `.ci/run` took 61 min 30 s of wall time and 227.6 minutes of user CPU time (1.4 minutes of system time): over the budget of 150 CPU minutes and the aim of 125 for this mode. Every configuration ended in SIGNOFF PASS, tidmix with all 18 rows met in 47 minutes and its 3 faults caught in 11 minutes, and `make worst-check` found the trim bench's worst sample (15) to be the model bench's. signoff ran four points at once (`-j 4`, the Makefile's JOBS), each ngspice run on one thread, and the trim bench three runs of its own at once, so the cores were never oversubscribed, and the wall time of a single-run point is close to its CPU time. The times below are the wall times of each point, from its run folder in build/signoff. The commits after 843fe54 change this README, signoff/pending, the documents, tidmix/datasheet.py and its test, and a comment in tidmix/chain.py, and no circuit or bench. CI was run again on a clean clone of e6ea9ae, the same way (2026-12-26): every configuration ended in SIGNOFF PASS, tidmix with all 18 rows and 3 faults, `make worst-check` passed, and the figures read in its report (the IIP2 rows, the model's worst sample, 15 at +38.43 dBm) are those of 843fe54. It took 49 min 35 s of wall time and 173.8 minutes of user CPU time (1.5 minutes of system time), still over the budget of 150; every point ran about a fifth faster than in the run of 843fe54, the droop 17.7 to 18.1 minutes a corner, the trim bench 14.3 minutes and the model's 30 samples 0.9 to 1.4 minutes each. Since nothing but documents changed between the two runs and every point sped up by about as much, the difference points to the machine's speed, not to the design.
 
 | bench (ngspice runs in each point) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -249,7 +249,7 @@ Tried and kept out, each on the droop at ss_cold: reltol 1e-3 in place of 1e-4, 
 
 ## Status
 
-signoff/pending is the one list of what is unmet or not built, and CI prints it. Every locked row has its bench and is met in CI, and so are the three project rows at the model's worst sample. The list holds the runs kept out of CI for their CPU time (the stretch row at ss_cold and ff_hot, the model's 30 samples and the worst sample's transistor runs at ss_cold and ff_hot, all met there), the 30-sample bench's missing floor terms, the model's misses at seed 4 (model_floor_angle), the CPU budget of 150 minutes and the aim of 125 (227.6 CPU minutes in the CI run of 843fe54, with the droop over 20 minutes a corner), and the I/Q mode, which is not built.
+signoff/pending is the one list of what is unmet or not built, and CI prints it. Every locked row has its bench and is met in CI, and so are the three project rows at the model's worst sample. The list holds the runs kept out of CI for their CPU time (the stretch row at ss_cold and ff_hot, the model's 30 samples and the worst sample's transistor runs at ss_cold and ff_hot, all met there), the 30-sample bench's missing floor terms, the model's misses at seed 4 (model_floor_angle), the CPU budget of 150 minutes and the aim of 125 (227.6 CPU minutes in the CI run of 843fe54, with the droop over 20 minutes a corner, and 173.8 in that of e6ea9ae, with the droop at 18 minutes), and the I/Q mode, which is not built.
 
 Known weak points, all written down where they arise: the droop at ss_cold and S11 at ff_hot trade against each other; the DC seed pick leaves out the part of each LO stage's delay that its output current sets; the model places the fifth-order product against the mismatch IM2 only roughly, so near the floor it misses the chain by several dB, and at seed 4 it reads 2.1 to 2.2 dB low at tt and ss_cold; a trimmed figure carries about 1 dB of window-to-window wander; and the worst sample of each corner is known on the transistors only at tt's worst sample (seed 15), while the model puts the worst at ss_cold on seed 9 (+37.0 dBm).
 
